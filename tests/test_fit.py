@@ -73,12 +73,13 @@ def test_grid_is_nine_steps_of_37p5_mv():
 
 
 def test_read_grid_file_gives_known_gain():
+    # A grid read at twice its step would give k = K/4 here.
     xs, ys, v = fit.read_grid(CASES / "grid_cubic.txt")
-    assert xs == pytest.approx(XS, abs=1e-12) and ys == pytest.approx(XS, abs=1e-12)
     r = fit.fit(xs, ys, v)
     assert r.k == pytest.approx(K, rel=1e-9)
     assert r.c == pytest.approx(C, rel=1e-9)
     assert r.nonlin_pct == pytest.approx(NONLIN_PCT, rel=1e-9)
+    assert xs == pytest.approx(XS, abs=1e-12) and ys == pytest.approx(XS, abs=1e-12)
 
 
 def test_read_grid_from_log_takes_the_last_value():
