@@ -49,7 +49,8 @@ def error_lines(log_text):
 def run(deck_text, folder, name, timeout=None):
     """Write folder/name.sp, run ``ngspice -b`` on it in folder, return the log.
 
-    The log (stdout and stderr) goes to folder/name.log. The environment is
+    The log (stdout and stderr) goes to folder/name.log; stdout is line-buffered
+    (stdbuf) so that a message on stderr cannot land inside a printed number. The environment is
     passed through, so SPICE_USERINIT_DIR and the like reach ngspice.
     Raises SimulationError on a non-zero exit, a time-out or an error line.
     """
@@ -60,7 +61,7 @@ def run(deck_text, folder, name, timeout=None):
     deck.write_text(deck_text)
     with open(log, "w") as out:
         try:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+            proc = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
                                   stdin=subprocess.DEVNULL, stdout=out,
                                   stderr=subprocess.STDOUT, env=os.environ.copy(),
                                   timeout=timeout)

@@ -1,0 +1,22 @@
+* force: the common bench fixture of diasquare (supplies, reference, inputs, trim pins, load).
+* Needs the corner's parameters vdd, vcm, cload and iref (signoff's header), and the deck's
+* xv and yv (differential DC inputs, V), xac and yac (AC magnitudes) and t5..t0 (trim bits, 0 or 1).
+* x = xp - xn and y = yp - yn about vcm; vx and vy also carry the AC and noise excitations.
+vdd VDD 0 {vdd}
+vss VSS 0 0
+iiref VDD iref {iref}
+vx vx 0 dc {xv} ac {xac}
+vy vy 0 dc {yv} ac {yac}
+exp xp 0 vol='vcm + v(vx)/2'
+exn xn 0 vol='vcm - v(vx)/2'
+eyp yp 0 vol='vcm + v(vy)/2'
+eyn yn 0 vol='vcm - v(vy)/2'
+vt5 trim5 0 {t5*vdd}
+vt4 trim4 0 {t4*vdd}
+vt3 trim3 0 {t3*vdd}
+vt2 trim2 0 {t2*vdd}
+vt1 trim1 0 {t1*vdd}
+vt0 trim0 0 {t0*vdd}
+clp outp 0 {cload}
+cln outn 0 {cload}
+xdut VDD VSS xp xn yp yn outp outn iref trim5 trim4 trim3 trim2 trim1 trim0 diasquare

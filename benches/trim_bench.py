@@ -1,0 +1,142 @@
+"""trim: the production trim of one corner and mismatch sample, and the figures the specification
+judges on it (a command bench: it runs once for each corner and seed, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, in $SIGNOFF_DIR).
+
+1. The production trim (the product's search, diasquare.trim) at 27 C and 1.8 V on the corner's
+   process and the sample's mismatch, both inputs at common mode.
+2. At the trim point, with the chosen code: Vout(0, 0) and Vout(+150, +150) (FS); Vout at every code
+   -31..+31 (steps and range); x swept with y = 0 and y swept with x = 0 (feedthrough).
+3. The code held at {1.62, 1.98} V x {-20, 100} C: offset over that condition's own FS.
+
+Prints, as the rows name them: offset_before_pct (signed), offset_after_pct, offset_held_pct,
+step_max_pct, step_min_pct, range_use, feedthrough_pct; and code, fs_mv, lsb_pct.
+Each run's log must show the temperature it was meant to run at, and the code-0 output of the
+sweep run must equal the search's first reading (the same mismatch draw in every run);
+anything else exits non-zero.
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from diasquare import ngspice  # noqa: E402
+from diasquare.trim import NgspiceMeasure, code_to_bits, search  # noqa: E402
+
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
+VFS = float(os.environ.get("SIGNOFF_VFS", "0.15"))
+TRIM_POINT = (1.8, 27.0)
+HELD = [(v, t) for v in (1.62, 1.98) for t in (-20.0, 100.0)]
+GRID = [VFS * k / 4 for k in range(-4, 5)]
+
+
+def deck(vdd, temp, body, bits="{bits}"):
+    """A deck at vdd and temp: the corner's models and mismatch (header), the cells, the levels
+    above them, the common fixture, inputs at common mode."""
+    return "\n".join([
+        f"* trim bench at {vdd} V, {temp} C",
+        f".include {HEADER}",
+        f".include {NETLIST}",
+        f".include {ROOT}/spice/core.spice",
+        f".include {ROOT}/spice/diasquare.spice",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        ".param xv=0 yv=0 xac=0 yac=0",
+        bits,
+        f".include {ROOT}/benches/force.spice",
+        ".control", body, ".endc", ".end", ""])
+
+
+def checked(log, temp):
+    if not re.search(rf"TEMP = {temp:.6f}", log):
+        raise ngspice.SimulationError(f"the run did not report TEMP = {temp}")
+    return log
+
+
+def run_at(vdd, temp, code, body, name):
+    lines = [f"alter vt{5 - i} dc={b * vdd}" for i, b in enumerate(code_to_bits(code))]
+    text = deck(vdd, temp, "\n".join(lines + [body]), bits=".param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0")
+    return checked(ngspice.run(text, FOLDER, name), temp)
+
+
+FS_BODY = """op
+let vout = v(outp) - v(outn)
+print vout
+alter vx dc={vfs}
+alter vy dc={vfs}
+op
+let vfull = v(outp) - v(outn)
+print vfull"""
+
+
+def main():
+    vdd0, temp0 = TRIM_POINT
+    # 1. the production trim
+    op = "op\nlet vout = v(outp) - v(outn)\nprint vout"
+    measure = NgspiceMeasure(deck(vdd0, temp0, op), FOLDER, "search")
+    result = search(measure)
+    for code, _ in measure.runs:
+        tag = f"search_{'m' if code < 0 else 'p'}{abs(code):02d}"
+        checked((FOLDER / f"{tag}.log").read_text(errors="replace"), temp0)
+    code = result.code
+
+    # 2. at the trim point: FS, the 63 codes, feedthrough
+    body = [FS_BODY.format(vfs=VFS), "alter vx dc=0", "alter vy dc=0"]
+    for c in range(-31, 32):
+        body += [f"alter vt{5 - i} dc={b * vdd0}" for i, b in enumerate(code_to_bits(c))]
+        tag = f"m{-c}" if c < 0 else f"p{c}"
+        body += ["op", "let vc = v(outp) - v(outn)", f"echo \"vcode_{tag} = $&vc\""]
+    body += [f"alter vt{5 - i} dc={b * vdd0}" for i, b in enumerate(code_to_bits(code))]
+    for src in ("vx", "vy"):
+        for k, v in enumerate(GRID):
+            body += [f"alter {src} dc={v}", "op", "let vf = v(outp) - v(outn)", f"echo \"ft_{src}_{k} = $&vf\""]
+        body += [f"alter {src} dc=0"]
+    log = run_at(vdd0, temp0, code, "\n".join(body), "sweep")
+    names = ["vout", "vfull"] + [f"vcode_{'m' if c < 0 else 'p'}{abs(c)}" for c in range(-31, 32)]
+    names += [f"ft_{s}_{k}" for s in ("vx", "vy") for k in range(len(GRID))]
+    got = ngspice.values(log, names)
+    vcode = {c: got[f"vcode_{'m' if c < 0 else 'p'}{abs(c)}"] for c in range(-31, 32)}
+    if abs(vcode[0] - result.offset_before) > 2e-6:
+        raise ngspice.SimulationError(f"code 0 gave {vcode[0]:.6e} V in the sweep and {result.offset_before:.6e} V "
+                                      "in the search: the runs did not share one mismatch draw")
+    fs = got["vfull"] - got["vout"]
+    if fs <= 0:
+        raise ngspice.SimulationError(f"full scale {fs:.4g} V is not positive")
+    steps = [vcode[c + 1] - vcode[c] for c in range(-31, 31)]
+    before = vcode[0]
+    reach = vcode[0] - vcode[-31] if before > 0 else vcode[31] - vcode[0]
+    ft = max(abs(got[f"ft_{s}_{k}"] - got["vout"]) for s in ("vx", "vy") for k in range(len(GRID)))
+
+    # 3. the code held over supply and temperature
+    held = []
+    for vdd, temp in HELD:
+        name = f"held_{vdd:.2f}V_{temp:+.0f}C".replace("+", "p").replace("-", "m")
+        got_h = ngspice.values(run_at(vdd, temp, code, FS_BODY.format(vfs=VFS), name), ["vout", "vfull"])
+        fs_h = got_h["vfull"] - got_h["vout"]
+        if fs_h <= 0:
+            raise ngspice.SimulationError(f"full scale {fs_h:.4g} V at {vdd} V, {temp} C is not positive")
+        held.append(100 * abs(got_h["vout"]) / fs_h)
+
+    pct = 100 / fs
+    print(f"code = {code}")
+    print(f"fs_mv = {fs * 1e3:.4f}")
+    print(f"offset_before_pct = {before * pct:.4f}")
+    print(f"offset_after_pct = {abs(got['vout']) * pct:.4f}")
+    print(f"offset_held_pct = {max(held):.4f}")
+    print(f"step_max_pct = {max(steps) * pct:.4f}")
+    print(f"step_min_pct = {min(steps) * pct:.4f}")
+    print(f"lsb_pct = {(vcode[31] - vcode[-31]) / 62 * pct:.4f}")
+    print(f"range_use = {abs(before) / reach:.4f}" if reach > 0 else "range_use = inf")
+    print(f"feedthrough_pct = {ft * pct:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError, KeyError, ngspice.SimulationError) as exc:
+        print(f"trim: error: {exc}", file=sys.stderr)
+        sys.exit(1)
