@@ -2,6 +2,7 @@
 * bw_mhz: the lower of the two -3 dB points, each taken 3 dB below that path's highest gain (the
 * plateau above the common-mode tap's step, [R4]); bw_dc_mhz: 3 dB below the 10 kHz gain;
 * peak_db: the highest gain over the 10 kHz gain (the step), the worse path.
+* ab_pole_mhz: -3 dB of a1 - b1, the x+y transconductor's output, with x driven [R3].
 *-- include
 .include spice/core.spice
 .include spice/diasquare.spice
@@ -12,7 +13,7 @@
 *-- force and DUT
 .include benches/force.spice
 *-- save only what is measured
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.xcore.a1) v(xdut.xcore.b1)
 *-- control
 .control
 ac dec 40 10e3 10e9
@@ -23,6 +24,12 @@ let tpk = gpk - 3
 let tlf = glf - 3
 meas ac bwx when vdb=tpk fall=1
 meas ac bwdcx when vdb=tlf fall=1
+let vabdb = db(v(xdut.xcore.a1) - v(xdut.xcore.b1))
+meas ac gab find vabdb at=10e3
+let tab = gab - 3
+meas ac fab when vabdb=tab fall=1
+let abpole = fab / 1e6
+echo "ab_pole_mhz = $&abpole"
 let pkx = gpk - glf
 set sbwx = "$&bwx"
 set sbwdcx = "$&bwdcx"

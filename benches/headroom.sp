@@ -1,33 +1,38 @@
 * headroom: least Vds - Vdsat over every MOS of diasquare, at rest and at the four corners of the
 * input grid (x, y = +/-150 mV) [R1, R2]. headroom_post.py reads the tables that show writes.
+* Also at rest: load_vsg_mv (the diode loads' Vsg, which sets the squarer gates' common mode) and
+* squarer_source_mv (the squarers' common source, the tail's Vds).
 *-- include
 .include spice/core.spice
 .include spice/diasquare.spice
-*-- parameters: q picks the input point (0 at rest, 1..4 the grid's corners)
-.param q=0
-.param xv={(q==1 || q==2) ? vfs : ((q==3 || q==4) ? -vfs : 0)}
-.param yv={(q==1 || q==3) ? vfs : ((q==2 || q==4) ? -vfs : 0)}
-.param xac=0 yac=0 t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
+*-- parameters: at rest; the control section then moves x and y to the grid's four corners
+.param xv=0 yv=0 xac=0 yac=0 t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
+vfull vfull 0 {vfs}
 *-- force and DUT
 .include benches/force.spice
 *-- control
 .control
 op
 show m : vds vdsat id > headroom_0.log
-alterparam q=1
-reset
+let vsg = (v(VDD) - v(xdut.xcore.a1)) * 1e3
+let vs = v(xdut.xcore.xs1.s) * 1e3
+echo "load_vsg_mv = $&vsg"
+echo "squarer_source_mv = $&vs"
+let f = v(vfull)
+let mf = -v(vfull)
+set sf = "$&f"
+set smf = "$&mf"
+alter vx dc=$sf
+alter vy dc=$sf
 op
 show m : vds vdsat id > headroom_1.log
-alterparam q=2
-reset
+alter vy dc=$smf
 op
 show m : vds vdsat id > headroom_2.log
-alterparam q=3
-reset
+alter vx dc=$smf
 op
 show m : vds vdsat id > headroom_3.log
-alterparam q=4
-reset
+alter vy dc=$sf
 op
 show m : vds vdsat id > headroom_4.log
 echo "headroom_points = 5"

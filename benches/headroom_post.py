@@ -3,10 +3,13 @@
 Reads the tables that `show m : vds vdsat id` wrote for the five input points (headroom_0..4.log in
 $SIGNOFF_DIR). ngspice reports both polarities with the type's sign, so Vds - Vdsat > 0 is saturation.
 Devices carrying under 1 nA (logic at rest, switches that are off) or with under 20 mV across them
-(switches that are on, meant to be in triode) are not held to saturation. The squarer tails (xmt) may
-leave saturation by design (dp - dn does not depend on IT): their least margin is printed apart.
+(switches that are on, meant to be in triode) are not held to saturation. Two kinds may leave it by
+design, and their least margin is printed apart as triode_ok_margin_mv: the squarer tails and the
+DAC's replica tail (xmt, xmtr: dp - dn does not depend on IT), and the lower devices of the DAC's
+series stacks (unit stacks xmurb, xmub and the vbn copy xmnr1-3: a stack works as one longer device,
+its lower parts in triode).
 Prints vds_margin_mv (the least over the devices held to saturation), the device it belongs to,
-tail_margin_mv, and the count of devices read; a missing table or an unreadable line fails the run.
+triode_ok_margin_mv, and the count of devices read; a missing table or an unreadable line fails the run.
 """
 import os
 import re
@@ -32,13 +35,13 @@ for point in range(5):
                 for name, vds, vdsat, ident in zip(names, rows["vds"], rows["vdsat"], rows["id"]):
                     count += 1
                     margin = vds - vdsat
-                    if re.search(r"\.xs\d\.xmt", name):
+                    if re.search(r"\.xs\d\.xmt|\.xdac\.(xmu(r?)b|xmnr[123]|xmtr)", name):
                         tail = margin if tail is None else min(tail, margin)
                     elif abs(ident) >= 1e-9 and abs(vds) >= 0.02 and (worst is None or margin < worst):
                         worst, worst_name = margin, f"{name} at point {point}"
 if worst is None or tail is None:
     sys.exit("headroom: no device was read")
 print(f"vds_margin_mv = {worst * 1e3:.1f}")
-print(f"tail_margin_mv = {tail * 1e3:.1f}")
+print(f"triode_ok_margin_mv = {tail * 1e3:.1f}")
 print(f"devices_read = {count}")
 print(f"# least margin: {worst_name}")

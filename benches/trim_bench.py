@@ -8,12 +8,14 @@ $SIGNOFF_NETLIST, in $SIGNOFF_DIR).
    -31..+31 (steps and range); x swept with y = 0 and y swept with x = 0 (feedthrough).
 3. The code held at {1.62, 1.98} V x {-20, 100} C: offset over that condition's own FS.
 
+Writes trim_result.json (the code and the offsets before and after, as production writes them).
 Prints, as the rows name them: offset_before_pct (signed), offset_after_pct, offset_held_pct,
 step_max_pct, step_min_pct, range_use, feedthrough_pct; and code, fs_mv, lsb_pct.
 Each run's log must show the temperature it was meant to run at, and the code-0 output of the
 sweep run must equal the search's first reading (the same mismatch draw in every run);
 anything else exits non-zero.
 """
+import json
 import os
 import re
 import sys
@@ -121,6 +123,11 @@ def main():
         held.append(100 * abs(got_h["vout"]) / fs_h)
 
     pct = 100 / fs
+    (FOLDER / "trim_result.json").write_text(json.dumps({
+        "corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
+        "code": code, "bits_t5_to_t0": code_to_bits(code),
+        "offset_before_mv": before * 1e3, "offset_after_mv": got["vout"] * 1e3, "fs_mv": fs * 1e3,
+        "search_steps_mv": [[c, v * 1e3] for c, v in result.steps]}, indent=1) + "\n")
     print(f"code = {code}")
     print(f"fs_mv = {fs * 1e3:.4f}")
     print(f"offset_before_pct = {before * pct:.4f}")

@@ -1,0 +1,55 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix. Figures are schematic, from the run
+named beside them.
+
+## 1. The product response fell into a notch near 30 MHz (squarer common-mode tap)
+
+- Seen: the core's first cut, a 20 kOhm tap a-cm-b and nothing else on cm, gave a product bandwidth
+  of 28 MHz at tt, with the response 11 dB down at 100 MHz and rising again above (scratch
+  prototype of the core, AC on x with y at +150 mV, ideal tails).
+- Cause: M3's 0.7 pF of gate-source capacitance ties cm to the common source s above the tap's pole
+  (1/(2*pi*10k*0.7p), about 23 MHz). s itself carries the signal (it moves with v^2 to keep IT),
+  so above the pole M3's Vgs stops moving, its current freezes and, with an ideal tail,
+  I(M1 + M2) = IT - I(M3) freezes too: the squarer's output vanishes. The plan's review (R4)
+  expected cm to stand still above the pole and the response to step up; it missed the path
+  through M3's own gate capacitance.
+- Fix: a 4.2 pF cap_mim_m3_1 from cm to VSS in each squarer (it sits over the devices when
+  drawn), so that cm stands still above 4 MHz. The response then steps up by about 3.5 dB as R4
+  foresaw (the common-mode term of the diode loads, high-pass, no bias on the correlator's mean),
+  and the -3 dB point (taken below the plateau) is 106 MHz at tt. A smaller tap resistance would
+  do the same only by loading the diode nodes: 2 kOhm cost 40 % of G.
+
+## 2. The plan's load overdrive could not carry the signal (second review, case 1)
+
+- Seen: with diode loads at Vov_p = 0.08 V, the x+y transconductor at x = y = 150 mV needs about
+  324 uA of differential current against 200 uA of tails; square-law loads at 0.08 V are fully
+  steered at 113 mV of a - b.
+- Cause: the plan sized the loads for the a/b pole alone (gm_p 1.8 mS at 100 uA) and never bounded
+  the swing a - b = G*(x + y) against the loads' own range.
+- Fix: a load-swing rule, gm_p*G*0.3 V well below the tails' 2*I_t, met by square-law loads at
+  Vov_p about 0.25 V (W 100 / L 1.5 at 120 uA), tails of 120 uA, G about 0.7 and Vov0 0.13 to
+  0.17 V. The headroom this costs at 1.62 V is paid by the squarer tail, which may enter triode
+  (dp - dn does not depend on IT). The dc grid at tt: 1.95 % FS (make typ).
+
+## 3. A message on ngspice's stderr split a printed number (trim bench)
+
+- Seen: every trim sample failed at tt with `vcode_m8 = '-0.0026Note:'`.
+- Cause: ngspice's stdout, block-buffered into a file, and stderr interleave mid-line.
+- Fix: the product's ngspice runner starts `stdbuf -oL ngspice -b`, so stdout is line-buffered.
+
+## 4. alterparam re-evaluated the derived parameters only once (headroom bench)
+
+- Seen: the headroom bench's four grid corners gave the same operating point.
+- Cause: in ngspice 45, parameters derived from an altered one (xv from q) follow the first
+  alterparam/reset only.
+- Fix: the bench moves the input sources with alter, from a value read off a node, and each point
+  was checked (the two squarer tails swap roles between x + y and x - y).
+
+## 5. Bias block, three first tries (from the bias block's design, docs/blocks/bias.md)
+
+- A regular pfet_01v8 mirror needed Vsg of 1.29 V at 10 uA, too much at 1.62 V: pfet_01v8_lvt at L = 4.
+- A half-width NMOS copy gave 9.2 uA instead of 10 at ss_cold (-8 %): the same unit is copied at
+  20 uA and the ratio is taken in PMOS units.
+- The cascode's level-shift resistor at L = 37 held the reference unit's Vds at only 0.195 V, and
+  the tails' channel-length error showed: lengthened to L = 49.
