@@ -13,12 +13,12 @@ loads, which at gm_p = 1.8 mS takes 324 uA of differential current, while its tw
 square-law loads at 0.08 V are fully steered by 113 mV. The case held: the plan's point was not
 feasible.
 
-Now: the loads are square-law devices at Vov_p about 0.25 V (pfet_01v8_lvt W 100 / L 1.5 at
-120 uA, gm_p about 0.9 mS), the tails give 120 uA each and G is about 0.7. The suggested rule
+Now: the loads are square-law devices at Vov_p about 0.25 V (pfet_01v8_lvt W 110 / L 1.4 at
+140 uA, gm_p about 1.05 mS), the tails give 140 uA each and G is about 0.66. The suggested rule
 (gm_p * G * 0.3 V well below the tails) is not met with margin: the full-scale swing of 0.21 V still
-steers about 80 % of the 240 uA that a cell's two tails carry. It works because pairs and loads are
+steers about 80 % of the 280 uA that a cell's two tails carry. It works because pairs and loads are
 both square-law: a square-law pair into a square-law diode is linear at any swing short of cut-off,
 and the error of two pairs summing into one diode is the same in both cells and cancels in the
-quarter-square difference to fourth order, so the pairs are not degenerated. Run: ``make typ`` (dc grid at tt: 1.95 % FS, off-diagonal 0.98 % FS, schematic) and the dc
+quarter-square difference to fourth order, so the pairs are not degenerated. Run: ``make typ`` (dc grid at tt: 1.82 % FS, off-diagonal 0.93 % FS, schematic) and the dc
 bench at every corner (``make corners``). The price is headroom and matching area against
 bandwidth, recorded in the project's pending list.

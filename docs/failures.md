@@ -17,7 +17,8 @@ named beside them.
 - Fix: a 4.2 pF cap_mim_m3_1 from cm to VSS in each squarer (it sits over the devices when
   drawn), so that cm stands still above 4 MHz. The response then steps up by about 3.5 dB as R4
   foresaw (the common-mode term of the diode loads, high-pass, no bias on the correlator's mean),
-  and the -3 dB point (taken below the plateau) is 106 MHz at tt. A smaller tap resistance would
+  and the -3 dB point (taken below the plateau) rose to 106 MHz at tt (ac bench, first cut with
+  a stand-in bias). A smaller tap resistance would
   do the same only by loading the diode nodes: 2 kOhm cost 40 % of G.
 
 ## 2. The plan's load overdrive could not carry the signal (second review, case 1)
@@ -28,9 +29,9 @@ named beside them.
 - Cause: the plan sized the loads for the a/b pole alone (gm_p 1.8 mS at 100 uA) and never bounded
   the swing a - b = G*(x + y) against the loads' own range.
 - Fix: a load-swing rule, gm_p*G*0.3 V well below the tails' 2*I_t, met by square-law loads at
-  Vov_p about 0.25 V (W 100 / L 1.5 at 120 uA), tails of 120 uA, G about 0.7 and Vov0 0.13 to
+  Vov_p about 0.25 V (W 110 / L 1.4 at 140 uA), tails of 140 uA, G about 0.66 and Vov0 0.13 to
   0.17 V. The headroom this costs at 1.62 V is paid by the squarer tail, which may enter triode
-  (dp - dn does not depend on IT). The dc grid at tt: 1.95 % FS (make typ).
+  (dp - dn does not depend on IT). The dc grid at tt: 1.82 % FS (make typ).
 
 ## 3. A message on ngspice's stderr split a printed number (trim bench)
 
@@ -53,3 +54,15 @@ named beside them.
   20 uA and the ratio is taken in PMOS units.
 - The cascode's level-shift resistor at L = 37 held the reference unit's Vds at only 0.195 V, and
   the tails' channel-length error showed: lengthened to L = 49.
+
+## 6. Bandwidth short at ss_hot (first cut)
+
+- Seen: 94.6 MHz at ss_hot against the 100 MHz row (ac bench, `signoff sim ... ac --corner ss_hot`),
+  with the a/b pole at 154 MHz and RL = 3.0 kOhm.
+- Cause: two poles of similar size, the a/b nodes (gm_p about 0.9 mS on about 1.1 pF, mostly the
+  loads' own gate area, held for matching) and the outputs (RL on about 275 fF), both slowed at
+  ss_hot by lower mobility and high-corner resistors.
+- Fix: RL to 2.72 kOhm (the offset and trim in % FS do not depend on it; FS falls to 46 mV), and the
+  transconductor current from 120 to 140 uA a tail with the loads' and pairs' W/L raised with it,
+  so the overdrives, G and the matching area stay as they were and gm_p rises with the current:
+  a/b pole 186 MHz, bandwidth 107 MHz at ss_hot; power 1.48 mW at tt.
