@@ -11,7 +11,7 @@ $SIGNOFF_NETLIST, in $SIGNOFF_DIR).
 Writes trim_result.json (the code and the offsets before and after, as production writes them).
 Prints, as the rows name them: offset_before_pct (signed), offset_after_pct, offset_held_pct,
 step_max_pct, step_min_pct, range_use, feedthrough_pct; and code, fs_mv, lsb_pct.
-Each run's log must show the temperature it was meant to run at, and the code-0 output of the
+Each run's log must show the temperature and supply it was meant to run at, and the code-0 output of the
 sweep run must equal the search's first reading (the same mismatch draw in every run);
 anything else exits non-zero.
 """
@@ -52,19 +52,25 @@ def deck(vdd, temp, body, bits="{bits}"):
         ".control", body, ".endc", ".end", ""])
 
 
-def checked(log, temp):
+def checked(log, temp, vdd):
+    """The run's log must show the temperature and supply that it was meant to run at."""
     if not re.search(rf"TEMP = {temp:.6f}", log):
         raise ngspice.SimulationError(f"the run did not report TEMP = {temp}")
+    supply = ngspice.values(log, ["vsupply"])["vsupply"]
+    if abs(supply - vdd) > 1e-6:
+        raise ngspice.SimulationError(f"the run's supply was {supply} V, not {vdd} V")
     return log
 
 
 def run_at(vdd, temp, code, body, name):
     lines = [f"alter vt{5 - i} dc={b * vdd}" for i, b in enumerate(code_to_bits(code))]
     text = deck(vdd, temp, "\n".join(lines + [body]), bits=".param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0")
-    return checked(ngspice.run(text, FOLDER, name), temp)
+    return checked(ngspice.run(text, FOLDER, name), temp, vdd)
 
 
 FS_BODY = """op
+let vsupply = v(VDD)
+print vsupply
 let vout = v(outp) - v(outn)
 print vout
 alter vx dc={vfs}
@@ -77,12 +83,12 @@ print vfull"""
 def main():
     vdd0, temp0 = TRIM_POINT
     # 1. the production trim
-    op = "op\nlet vout = v(outp) - v(outn)\nprint vout"
+    op = "op\nlet vsupply = v(VDD)\nprint vsupply\nlet vout = v(outp) - v(outn)\nprint vout"
     measure = NgspiceMeasure(deck(vdd0, temp0, op), FOLDER, "search")
     result = search(measure)
     for code, _ in measure.runs:
         tag = f"search_{'m' if code < 0 else 'p'}{abs(code):02d}"
-        checked((FOLDER / f"{tag}.log").read_text(errors="replace"), temp0)
+        checked((FOLDER / f"{tag}.log").read_text(errors="replace"), temp0, vdd0)
     code = result.code
 
     # 2. at the trim point: FS, the 63 codes, feedthrough
