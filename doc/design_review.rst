@@ -20,5 +20,9 @@ steers about 80 % of the 280 uA that a cell's two tails carry. It works because 
 both square-law: a square-law pair into a square-law diode is linear at any swing short of cut-off,
 and the error of two pairs summing into one diode is the same in both cells and cancels in the
 quarter-square difference to fourth order, so the pairs are not degenerated. Run: ``make typ`` (dc grid at tt: 1.82 % FS, off-diagonal 0.93 % FS, schematic) and the dc
-bench at every corner (``make corners``). The price is headroom and matching area against
-bandwidth, recorded in the project's pending list.
+bench at every corner (``make corners``). The case is kept as the project's row ``load_swing``: at
+the grid's four corners, neither transconductor may steer its loads beyond
+|Ia - Ib| / (Ia + Ib) = 80 % (each load keeps 10 % of its cell's tail current); the headroom bench
+reads 65 % at tt and 72.5 % at sf_cold (``signoff sim signoff/diasquare.toml headroom``,
+schematic). The price is headroom and matching area against bandwidth, recorded in the
+project's pending list.
