@@ -3,15 +3,24 @@ with a label (sizes in P). Usage: python3 xschem/trimdac_sch.py xschem/trimdac.s
 Refuses two different nets on one pin coordinate."""
 import sys
 P = dict(
-    wr=6, lr=3,            # replica squarer device (M1-like, quarter width)
-    wtr=12,                # replica tail (twice wr), on vbsq
+    wr=18, lr=9,           # replica squarer device (the squarer's W/L, a quarter of its K, 9x its area)
+    wtr=36,                # replica tail (twice wr), on vbsq
     wpg=4, lpg=1,          # gate common-mode diode, pfet_01v8_lvt
-    rw=0.69, rl=41.8,      # each half of the vref resistor
-    wnr=8, lnr=1,          # Iref copy on vbn: four W=8 L=1 (the 20 uA unit) in series
-    wpf=2, lpf=6,          # pfet_01v8_lvt finger of the subtraction mirrors
-    npn=21, npd=7, npdc=1, # fingers: MPN = MPNC, MPD, MPDC
+    rw=0.69, rl=41.8,      # vref segment: RA, RB and the nr1 segments of R1
+    nr1=4,                 # segments in R1 (vref = beta*Vgs(MZ) * 2 / nr1)
+    dw=0.35, dl=50,        # divider segment
+    ndt=7, ndb=6,          # divider segments above / below the tap: beta = ndb/(ndt+ndb)
+    wz=5.5, lz=8,          # MZ, nfet_01v8_lvt diode near its zero-tempco density
+    wnr=8, lnr=1,          # I1 on vbn: four W=8 L=1 (the 20 uA unit) in series
+    wpb=4, lpb=4,          # pfet_01v8_lvt unit of the I1 line (MPB diode, MPT, MPZ = 2 units)
+    wi=20, li=8,           # OTA input pair, pfet_01v8_lvt
+    wl=4, ll=8,            # OTA load mirror, nfet_01v8_lvt
+    wf=80, lf=1,           # MF, the string's sink, nfet_01v8_lvt
+    wcc=10,                # OTA compensation, cap_mim_m3_1 W = L
+    wpf=2, lpf=16,         # pfet_01v8_lvt finger of the subtraction mirrors
+    npn=24, npd=8, npdc=4, # fingers: MPN = MPNC, MPD, MPDC
     wu=0.5, lu=20,         # unit: two in series
-    nref=8,                # unit stacks in the reference diode
+    nref=28,               # unit stacks in the reference diode
     wc=0.42, lc=1,         # unit cascode (per unit), lvt
     wsw=1, lsw=0.5,        # bit switches, nfet_01v8_lvt
     wss=2, lss=0.5,       # sign switches
@@ -38,6 +47,9 @@ def mos(kind, name, x, y, d, g, s, b, W, L, mult=1, nf=1):
 def res(name, x, y, p, m, b, W, L):
     out.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={W} L={L} model=res_high_po spiceprefix=X mult=1}}")
     lab(x, y-30, p); lab(x, y+30, m); lab(x-20, y, b)
+def cap(name, x, y, p, m, W):
+    out.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={W} L={W} MF=1 spiceprefix=X}}")
+    lab(x, y-30, p); lab(x, y+30, m)
 def text(s, x, y, size=0.2):
     assert '{' not in s and '}' not in s
     out.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
@@ -51,28 +63,58 @@ for i, p in enumerate(ports):
 text("trimdac: 6-bit sign-magnitude offset trim of diasquare. Code = (-1)^trim5 * trim4..0, -31..+31; a positive code sinks\n"
      "code*ILSB from outn (raises Vout = outp - outn), a negative one from outp. ILSB is a scaled copy of a replica squarer's\n"
      "output K_r*(vref/2)^2, so the step tracks K (uCox*W/L of the squarer's M1) over process and temperature as full scale does.\n"
-     "Off bits dump to VDD: the DAC draws a constant 31 ILSB whatever the code (34 uA in all at tt, budget 40 uA).", -1400, -1500, 0.3)
+     "vref is a Vgs at its zero-tempco density times a ratio of like res_high_po segments: the step does not follow R.\n"
+     "Off bits dump to VDD: the DAC draws a constant 31 ILSB whatever the code.", -1400, -1600, 0.3)
 
 P_ = P
-# ---- vref generator: PG diode, RA + RB, NR copy of Iref -------------------------------------
+# ---- vref generator -------------------------------------------------------------------------
+# I1 line: MNR0..3 + MNC on vbn into the PMOS diode MPB; MPT feeds the OTA, MPZ feeds MZ and the divider.
+# MZ (a diode near its zero-tempco density) makes Vz; the divider takes beta*Vz to vt; the OTA holds
+# R1's top (g) at vt through MF, whose drain is the bottom of the vref string:
+# I_S = beta*Vz/R1, vref = I_S*(RA+RB) = beta*Vz*2/nr1, a ratio of like resistors times a Vgs.
 x0, y0 = -1200, -1350
 mos('pfet_01v8_lvt', 'MPG', x0, y0, 'ra', 'ra', 'VDD', 'VDD', P_['wpg'], P_['lpg'])
 res('RA', x0+20, y0+100, 'ra', 'rcm', 'VSS', P_['rw'], P_['rl'])
 res('RB', x0+20, y0+200, 'rcm', 'rb', 'VSS', P_['rw'], P_['rl'])
-mos('nfet_01v8_lvt', 'MNC', x0, y0+300, 'rb', 'vbnc', 'nr', 'VSS', P_['wnr'], P_['lnr'])
+mos('nfet_01v8_lvt', 'MF', x0, y0+300, 'rb', 'og', 'g', 'VSS', P_['wf'], P_['lf'])
+r1n = ['g'] + [f'r1_{q}' for q in range(1, P_['nr1'])] + ['VSS']
+for q in range(P_['nr1']):
+    res(f'R1_{q}', x0+20, y0+400+100*q, r1n[q], r1n[q+1], 'VSS', P_['rw'], P_['rl'])
+text("MPG: pfet_01v8_lvt W 4 / L 1 diode at I_S: the replica's gate common mode\n"
+     "rcm = VDD - Vsg - vref/2 sits near the squarer's (tracking its pfet_01v8_lvt loads).\n"
+     "RA, RB, R1_0..3: one res_high_po segment W 0.69 / L 41.8 (19.8 kOhm) each;\n"
+     "rcm is the M3 gate, as the squarer's divider. MF (lvt W 80 / L 1) sinks the\n"
+     "string; the OTA holds its source g at vt, so I_S = vt/R1 (4 segments) and\n"
+     "vref = vt * (RA+RB)/R1 = vt/2: no resistor value, no current copy in it.", x0+80, y0-40)
+
+xa, ya = -2400, -1350
+mos('nfet_01v8_lvt', 'MNC', xa, ya+300, 'pb', 'vbnc', 'nr', 'VSS', P_['wnr'], P_['lnr'])
 nodes = ['nr', 'nr1', 'nr2', 'nr3', 'VSS']
 for q in range(4):
-    mos('nfet_01v8_lvt', f'MNR{q}', x0, y0+400+100*q, nodes[q], 'vbn', nodes[q+1], 'VSS', P_['wnr'], P_['lnr'])
-text("MPG: pfet_01v8_lvt W 4 / L 1 diode at 4.4 uA: the replica's gate common mode\n"
-     "rcm = VDD - Vsg - vref/2 sits near the squarer's (1.07 V tt, 0.72 V ss_cold),\n"
-     "tracking its pfet_01v8_lvt load diodes.\n"
-     "RA, RB: res_high_po W 0.69 / L 41.8, 19.8 kOhm each; rcm is the M3 gate.\n"
-     "MNR0..3: four copies of the bias unit (lvt W 8 / L 1 on vbn) in series, about\n"
-     "a quarter of 20 uA: 4.4 uA at tt. MNC (lvt W 8 / L 1 on vbnc) holds their top\n"
-     "drain near 0.3 V, as the bias unit's, whatever rb does.\n"
-     "vref = 4.4 uA * 39.5 kOhm = 0.177 V, v = vref/2 = 0.089 V, near the squarer's\n"
-     "full-scale v (0.1 V): the replica runs where FS is made. vref follows R:\n"
-     "ILSB goes as R^1.8, the step's main spread over the res corners.", x0+80, y0-40)
+    mos('nfet_01v8_lvt', f'MNR{q}', xa, ya+400+100*q, nodes[q], 'vbn', nodes[q+1], 'VSS', P_['wnr'], P_['lnr'])
+mos('pfet_01v8_lvt', 'MPB', xa, ya+150, 'pb', 'pb', 'VDD', 'VDD', P_['wpb'], P_['lpb'])
+mos('pfet_01v8_lvt', 'MPZ', xa+200, ya+150, 'vz', 'pb', 'VDD', 'VDD', 2*P_['wpb'], P_['lpb'], nf=2)
+mos('pfet_01v8_lvt', 'MPT', xa+400, ya+150, 'ot', 'pb', 'VDD', 'VDD', P_['wpb'], P_['lpb'])
+mos('nfet_01v8_lvt', 'MZ', xa+200, ya+350, 'vz', 'vz', 'VSS', 'VSS', P_['wz'], P_['lz'])
+dn = ['vz'] + [f'dt{q}' for q in range(1, P_['ndt'])] + ['vt'] + [f'db{q}' for q in range(1, P_['ndb'])] + ['VSS']
+for q in range(P_['ndt'] + P_['ndb']):
+    res(f'RD{q}', xa+300 + 60*(q % 6), ya+500+100*(q // 6), dn[q], dn[q+1], 'VSS', P_['dw'], P_['dl'])
+# OTA: PMOS pair, NMOS mirror; the diode on the vt side, so og falls when g rises (negative loop)
+mos('pfet_01v8_lvt', 'MIA', xa+600, ya+300, 'og', 'g', 'ot', 'VDD', P_['wi'], P_['li'])
+mos('pfet_01v8_lvt', 'MIB', xa+800, ya+300, 'nb', 'vt', 'ot', 'VDD', P_['wi'], P_['li'])
+mos('nfet_01v8_lvt', 'MLA', xa+600, ya+450, 'og', 'nb', 'VSS', 'VSS', P_['wl'], P_['ll'])
+mos('nfet_01v8_lvt', 'MLB', xa+800, ya+450, 'nb', 'nb', 'VSS', 'VSS', P_['wl'], P_['ll'])
+cap('CC', xa+700, ya+600, 'og', 'VSS', P_['wcc'])
+text("I1: MNR0..3 (four copies of the bias unit, lvt W 8 / L 1 on vbn, in series) and MNC\n"
+     "(lvt W 8 / L 1 on vbnc): about 4.4 uA into MPB (pfet_01v8_lvt W 4 / L 4 diode).\n"
+     "MPT (1 unit) tails the OTA; MPZ (2 units, 8.8 uA) feeds MZ and the divider.\n"
+     "MZ: nfet_01v8_lvt W 5.5 / L 8 diode at about 7.4 uA, the density at which its Vgs has\n"
+     "almost no temperature coefficient (0.73 V at tt; 0.70 to 0.75 V over the five corners).\n"
+     "I1 enters Vz only through MZ's overdrive, as its square root.\n"
+     "RD0..12: res_high_po W 0.35 / L 50, 7 above the tap and 6 below: vt = 6/13 * Vz (0.34 V at tt).\n"
+     "OTA: MIA, MIB pfet_01v8_lvt W 20 / L 8 (160 um2), bodies on VDD: the body effect lifts their Vsg so\n"
+     "ot sits 0.3 V or more above og = g + Vgs(MF) and the pair stays saturated.\n"
+     "MLA, MLB nfet_01v8_lvt W 4 / L 8. CC (MIM 10 x 10 um) at og: the dominant pole of the loop.", xa-50, ya-120)
 
 # ---- replica squarer ------------------------------------------------------------------------
 x1, y1 = -700, -1000
@@ -81,22 +123,22 @@ mos('nfet_01v8_lvt', 'M2R', x1+150, y1+200, 'dpr', 'rb', 'sr', 'sr', P_['wr'], P
 mos('nfet_01v8_lvt', 'M3RA', x1+300, y1+200, 'dnr', 'rcm', 'sr', 'sr', P_['wr'], P_['lr'])
 mos('nfet_01v8_lvt', 'M3RB', x1+450, y1+200, 'dnr', 'rcm', 'sr', 'sr', P_['wr'], P_['lr'])
 mos('nfet_01v8_lvt', 'MTR', x1+225, y1+320, 'sr', 'vbsq', 'VSS', 'VSS', P_['wtr'], P_['lr'])
-text("M1R, M2R, M3RA, M3RB: replica squarer, nfet_01v8_lvt W 6 / L 3: the squarer's L and a\n"
-     "quarter of its W (K_r = K/4), bodies on the source as in the squarer. MTR: W 12 / L 3\n"
-     "on vbsq, a quarter of the squarer's tail: same Vov0, 27.2 uA at tt.\n"
-     "dpr - dnr = K_r*(vref/2)^2 = 3.85 uA at tt. sigma(Vt) 1.3 mV each gives\n"
-     "4.4 % sigma on it (30 samples): a common error of every step, not unit to unit.", x1-50, y1+380)
+text("M1R, M2R, M3RA, M3RB: replica squarer, nfet_01v8_lvt W 18 / L 9: a quarter of the squarer's\n"
+     "W/L (K_r = K/4) at 9x its gate area, bodies on the source as in the squarer. MTR: W 36 / L 9\n"
+     "on vbsq, a quarter of the squarer's tail W/L: same Vov0, about 27 uA at tt.\n"
+     "dpr - dnr = K_r*(vref/2)^2. sigma(Vt) 0.43 mV each (162 um2): about 1.5 % sigma\n"
+     "on it, a common error of every step, not unit to unit.", x1-50, y1+380)
 # ---- subtraction: PN mirrors dnr into dpr; PD takes the difference ----------------------------
 pf = P_['wpf']; lf = P_['lpf']
 mos('pfet_01v8_lvt', 'MPN', x1, y1, 'dnr', 'dnr', 'VDD', 'VDD', pf*P_['npn'], lf, nf=P_['npn'])
 mos('pfet_01v8_lvt', 'MPNC', x1+150, y1, 'dpr', 'dnr', 'VDD', 'VDD', pf*P_['npn'], lf, nf=P_['npn'])
 mos('pfet_01v8_lvt', 'MPD', x1+300, y1, 'dpr', 'dpr', 'VDD', 'VDD', pf*P_['npd'], lf, nf=P_['npd'])
 mos('pfet_01v8_lvt', 'MPDC', x1+450, y1, 'gu', 'dpr', 'VDD', 'VDD', pf*P_['npdc'], lf, nf=P_['npdc'])
-text("pfet_01v8_lvt, fingers W 2 / L 6 (lvt: a pfet_01v8 diode takes Vsg 1.3 V and crushes the replica).\n"
-     "MPN, MPNC: 21 fingers (252 um2, sigma(Vt) 0.69 mV): MPNC returns I(dnr) into dpr.\n"
-     "MPD: 7 fingers, takes the difference dpr - dnr (3.85 uA tt); 7/21 is I(diff)/I(dnr), so both\n"
-     "diodes sit at one Vsg and MPNC copies at MPN's Vds. MPDC: 1 finger, 1/7 of MPD: 8 ILSB\n"
-     "into the unit reference.", x1-50, y1-130)
+text("pfet_01v8_lvt, fingers W 2 / L 16 (lvt: a pfet_01v8 diode takes Vsg 1.3 V and crushes the replica).\n"
+     "MPN, MPNC: 24 fingers (768 um2, sigma(Vt) 0.4 mV): MPNC returns I(dnr) into dpr; L 16 raises\n"
+     "Vov so that an mV of Vt is a smaller share of the current (the error is multiplied by I(dnr)/I(diff)).\n"
+     "MPD: 8 fingers, takes the difference dpr - dnr; 8/24 is about I(diff)/I(dnr), so both diodes sit\n"
+     "at one Vsg and MPNC copies at MPN's Vds. MPDC: 4 fingers, half of MPD: 28 ILSB into the unit reference.", x1-50, y1-130)
 
 # ---- unit reference: cascode + nref unit stacks ----------------------------------------------
 x2, y2 = 0, -1000
@@ -105,8 +147,8 @@ for j in range(P_['nref']):
     xx = x2 + 120*j
     mos('nfet_01v8', f'MURT{j}', xx, y2+150, 'cr', 'gu', f'mr{j}', 'VSS', P_['wu'], P_['lu'])
     mos('nfet_01v8', f'MURB{j}', xx, y2+250, f'mr{j}', 'gu', 'VSS', 'VSS', P_['wu'], P_['lu'])
-text("MURT/MURB 0..7: the reference diode, 8 unit stacks (separate instances) under one cascode MCR\n"
-     "(mult 8, lvt W 0.42 / L 1 per unit, gate vbnc): its drain gu is the units' gate, so the reference\n"
+text("MURT/MURB 0..27: the reference diode, 28 unit stacks (separate instances) under one cascode MCR\n"
+     "(mult 28, lvt W 0.42 / L 1 per unit, gate vbnc): its drain gu is the units' gate, so the reference\n"
      "units sit at the same Vds as the DAC units.", x2, y2+320)
 
 # ---- DAC bits ----------------------------------------------------------------------------------
@@ -124,7 +166,7 @@ for i in range(5):
         mos('nfet_01v8', f'MUB{i}_{j}', xx, yb+160, f'm{i}_{j}', 'gu', 'VSS', 'VSS', P_['wu'], P_['lu'])
     text(f"bit {i}: {n} unit stack(s), cascode MC{i} (mult {n}); MSP{i} passes to sn when trim{i} = 1, else MSD{i} dumps to VDD", x3-300, yb-200)
 text("Unit stack MUT/MUB: two nfet_01v8 W 0.5 / L 20 in series (W 0.5 / L 40, 20 um2; L 20 is the kit's longest bin):\n"
-     "69 nA at tt with Vgs - Vt 0.19 V (top), sigma(Vt) 0.76 mV: sigma(I)/I about 0.8 % (30 samples: 0.8 to 1.0 %).\n"
+     "60 nA at tt (44 to 79 nA over the corners), sigma(Vt) 0.76 mV: sigma(I)/I about 0.8 % (30 samples: 0.8 to 1.0 %).\n"
      "Separate instances, 1-2-4-8-16, so each unit draws its own mismatch.\n"
      "MC0..4: nfet_01v8_lvt W 0.42 / L 1 per unit at vbnc, in weak inversion (Vgs 0.52 V tt): the stack's top at 0.43 V,\n"
      "output resistance of the stack times gm*ro of the cascode keeps the current flat against the output voltage.\n"

@@ -40,8 +40,10 @@ let kk = @m.xk.msky130_fd_pr__nfet_01v8_lvt[gm]^2/(2*@m.xk.msky130_fd_pr__nfet_0
 let fsi = kk*0.01
 print kk fsi
 echo "--- operating point at code 0"
+print v(xdut.vz) v(xdut.vt) v(xdut.g) v(xdut.og) v(xdut.pb) v(xdut.ot)
 print v(vbn) v(vbnc) v(vbsq) v(xdut.ra) v(xdut.rcm) v(xdut.rb) v(xdut.sr) v(xdut.dpr) v(xdut.dnr) v(xdut.gu) v(xdut.cr) v(xdut.c0) v(xdut.c4) v(xdut.d4) v(xdut.sn)
-show m.xdut.xm1r.msky130_fd_pr__nfet_01v8_lvt m.xdut.xm2r.msky130_fd_pr__nfet_01v8_lvt m.xdut.xm3ra.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmtr.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmnr0.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmnr3.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmnc.msky130_fd_pr__nfet_01v8_lvt : vgs vth vdsat vds id gm
+show m.xdut.xm1r.msky130_fd_pr__nfet_01v8_lvt m.xdut.xm2r.msky130_fd_pr__nfet_01v8_lvt m.xdut.xm3ra.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmtr.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmnr0.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmnc.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmz.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmf.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmla.msky130_fd_pr__nfet_01v8_lvt : vgs vth vdsat vds id gm
+show m.xdut.xmpb.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpz.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpt.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmia.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmib.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmlb.msky130_fd_pr__nfet_01v8_lvt : vgs vth vdsat vds id
 show m.xdut.xmpg.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpn.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpnc.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpd.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpdc.msky130_fd_pr__pfet_01v8_lvt : vgs vth vdsat vds id
 show m.xdut.xmcr.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmurt0.msky130_fd_pr__nfet_01v8 m.xdut.xmurb0.msky130_fd_pr__nfet_01v8 m.xdut.xmc4.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmut4_0.msky130_fd_pr__nfet_01v8 m.xdut.xmub4_0.msky130_fd_pr__nfet_01v8 : vgs vth vdsat vds id gm gds
 let idiff = @m.xdut.xm1r.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xm2r.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xm3ra.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xm3rb.msky130_fd_pr__nfet_01v8_lvt[id]
