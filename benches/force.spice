@@ -2,7 +2,8 @@
 * Needs the corner's parameters vdd, vcm, cload and iref (signoff's header), and the deck's
 * xv and yv (differential DC inputs, V), xac and yac (AC magnitudes) and t5..t0 (trim bits, 0 or 1).
 * x = xp - xn and y = yp - yn about vcm; vx and vy also carry the AC and noise excitations.
-vdd VDD 0 {vdd}
+* The supply is flat in time; its pwl is there for the startup bench to turn into a ramp.
+vdd VDD 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vss VSS 0 0
 iiref VDD iref {iref}
 vx vx 0 dc {xv} ac {xac}

@@ -66,3 +66,30 @@ named beside them.
   transconductor current from 120 to 140 uA a tail with the loads' and pairs' W/L raised with it,
   so the overdrives, G and the matching area stay as they were and gm_p rises with the current:
   a/b pole 186 MHz, bandwidth 107 MHz at ss_hot; power 1.48 mW at tt.
+
+## 7. Trim DAC, first cut (from the trim DAC's design, docs/blocks/trimdac.md)
+
+- pfet_01v8 replica loads: Vsg 1.3 V put the replica's drains at 0.5 V and the replica in triode:
+  pfet_01v8_lvt loads.
+- Minimum-length pfet_01v8 switches leaked 6.5 nA at ff_hot with Vsg = 0 (a step as low as 0.78 LSB);
+  at L = 0.5 they turned off at sf_cold with the outputs at 1.0 V: nfet_01v8_lvt switches, gate to VDD.
+- A single W 2 / L 1 copy of vbn moved 12 % over the corners with its Vds: four W 8 / L 1 copies in
+  series under a cascode on vbnc.
+- The first generated schematic put one device on another's pin: the generator now refuses two
+  nets on one pin coordinate.
+
+## 8. Trim step over 0.5 % FS (trim DAC, first cut)
+
+- Seen: largest step 0.40 to 0.56 % FS at tt (3 of 30 seeds over) and 0.51 to 0.71 % FS on the ss
+  process (all 30 over), trim bench (`signoff sim signoff/diasquare.toml trim --corner tt`, then
+  `--corner ss_hot`), schematic.
+- Cause: vref = Iref*R with a fixed Iref, so the LSB went as R^1.8 (res_high_po +/-14 % at its
+  corners) while the full scale does not depend on R; and the LSB's own sigma was 8 to 10 % (vref's
+  resistor and current copy, a small replica, a one-finger mirror output).
+- Fix (second attempt): vref from a zero-tempco lvt diode voltage divided by like resistors and held
+  by a small amplifier (R-independent), a replica of nine times the gate area, longer and larger
+  subtraction mirrors: LSB sigma 3.3 %, largest step 0.446 % FS over 150 seeds. The DAC draws
+  54 uA at tt (was 34).
+- On the way: the amplifier's input pair sat in triode (R1's top 11 mV off at tt, 68 mV at ff_hot)
+  because the lvt PMOS Vsg was below MF's Vgs plus the pair's Vdsat: a wider MF, lvt loads and the
+  pair's bodies on VDD. Two other vref topologies were rejected on paper for headroom at 1.62 V cold.
