@@ -28,6 +28,9 @@ _ERROR_PARTS = (
     "unable to open",
     "too few parameters for subcircuit",
     "too many parameters for subcircuit",
+    "expression err",
+    "cannot compute substitute",
+    "fatal error",
 )
 # A failed measure: "  .meas tran tr when v(b)=5 rise=1 failed!" or "tr = failed".
 _MEAS_FAILED = re.compile(r"^\s*\.?meas\b.*\bfailed\b|^\s*\S+\s*=\s*failed\b", re.I)

@@ -152,7 +152,8 @@ BAD_LOGS = ["vout_nan.log", "vout_garbled.log", "vout_truncated.log", "vout_miss
             "vout_error.log", "vout_error_lower.log", "vout_aborted.log", "vout_timestep.log",
             "vout_no_such_command.log", "vout_undefined_param.log", "vout_unable_to_open.log",
             "vout_too_few_params.log", "vout_too_many_params.log", "vout_meas_failed.log",
-            "vout_meas_equals_failed.log", "no_such_log.log"]
+            "vout_meas_equals_failed.log", "vout_expression_err.log", "vout_cannot_substitute.log",
+            "vout_fatal.log", "no_such_log.log"]
 
 
 @pytest.mark.parametrize("name", BAD_LOGS)

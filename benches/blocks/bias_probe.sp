@@ -1,7 +1,7 @@
 * bias_probe: the bias cell with ideal stand-ins for its loads.
 * Prints the per-corner figures (name = number) and the operating point of every device;
 * writes Vov0 and IT against temperature (this corner's process and supply) for the datasheet plot.
-.include /work/main/build/netlist/bias.spice
+* (the cell bias comes from the configuration: signoff/diasquare.toml lists it)
 vdd vdd 0 {vdd}
 iref vdd ir 20u
 xb vdd 0 ir vbn vbsq vbnc bias

@@ -10,7 +10,7 @@
 * lsb_pct_fs is ILSB over FS_I = K * (0.1 V)^2. dnl_carry is the 15 -> 16 step less one LSB, in LSB.
 * The cell's supply (VDDC) is apart from the bench's, so idd is the cell's alone. The sweep is
 * repeated with both outputs at 1.0 V, the squarer outputs' lowest level (ss_cold, sf_cold).
-.include /work/main/build/netlist/trimdac.spice
+* (the cell trimdac comes from the configuration: signoff/diasquare.toml lists it)
 .param vout = {vdd - 0.35}
 vdd VDD 0 {vdd}
 vddc VDDC 0 {vdd}

@@ -142,6 +142,9 @@ def main():
         "too_many_params": "Too many parameters for subcircuit type \"gmc\" (instance: xgm)",
         "meas_failed": " .meas dc vout find v(out) at=5 failed!",
         "meas_equals_failed": "vrise               =  failed",
+        "expression_err": " Expression err: lin} ad={ad_n} as={ad_n}",
+        "cannot_substitute": "Cannot compute substitute",
+        "fatal": "ERROR: fatal error in ngspice, exit(1)",
     }
     for tag, line in errors.items():
         write(f"vout_{tag}.log", vout_log(line, "vout = 1.000000e-03"))

@@ -23,13 +23,36 @@ kit passives, simulated on the schematic; the matched core is not drawn yet.
 
 ## Results (first cut)
 
-Every figure below is **schematic** (no layout yet), from `signoff run signoff/diasquare.toml`
-(RUN_ID) unless the line names another run. Limits are the specification's; "tt" is 1.8 V and 27 C,
+Every figure below is **schematic** (no layout yet), from one run of `signoff run signoff/diasquare.toml`
+on 2026-12-24 at commit fd410e8 (7.5 minutes on 8 cores; verdict: every binding row met on the schematic,
+model_error not built). Limits are the specification's; "tt" is 1.8 V and 27 C,
 the other corners are ss_cold (ss, 1.62 V, -20 C), ss_hot (ss, 1.62 V, 100 C), ff_hot (ff, 1.98 V,
 100 C) and sf_cold (sf, 1.62 V, -20 C). Trimmed figures are trimmed at 27 C and 1.8 V on each
 corner's process and each of 30 fixed mismatch seeds.
 
-RESULTS_TABLE
+| figure (specification row) | limit | result, schematic | where | met |
+|---|---|---|---|---|
+| offset after trim (offset_trimmed) | ≤ 0.75 % FS | worst 0.42 % FS | ss (27 C, 1.8 V), 5 corners × 30 seeds | yes |
+| offset with the code held over 1.62/1.98 V × −20/100 C (offset_held) | ≤ 2 % FS | worst 1.26 % FS | sf_cold seeds, 5 corners × 30 seeds | yes |
+| largest trim step (trim_step) | ≤ 0.5 % FS | 0.32 to 0.45 % FS | worst on ss, 5 corners × 30 seeds | yes |
+| smallest trim step, monotonic (trim_monotonic) | ≥ 0 | 0.28 % FS least | ff_hot, 5 corners × 30 seeds | yes |
+| untrimmed offset / trim range (trim_range) | ≤ 1 | worst 0.74 | sf_cold, 5 corners × 30 seeds | yes |
+| feedthrough after trim, mean + 3σ (feedthrough) | ≤ 4 % FS | 3.06 % FS | tt, 30 seeds | yes |
+| nonlinearity, 9 × 9 grid (nonlinearity) | ≤ 3 % FS | 0.62 (ss_hot) to 2.08 (ff_hot) % FS; 1.82 at tt | 5 corners | yes |
+| product bandwidth, −3 dB below the plateau (bandwidth) | ≥ 100 MHz | 107.5 (ss_hot) to 125.2 (tt) MHz | 5 corners | yes |
+| power (power) | ≤ 1.6 mW | 1.52 mW | tt | yes |
+| model against transistors (model_error) | ≤ 1 % FS | not built yet | tt | open |
+| input-referred noise at 10 MHz (noise, stretch) | ≤ 40 nV/√Hz | 44.5 (ss_cold) to 91.7 (ss_hot); 59.7 at tt | 5 corners | no (stretch) |
+| untrimmed offset σ (untrimmed_sigma, stretch) | ≤ 2 % FS | 2.52 (ff_hot) to 3.56 (sf_cold) % FS; 2.98 at tt | 5 corners × 30 seeds | no (stretch) |
+
+Other figures of the same run: full scale 46.2 mV and k = 2.09 V⁻¹ at tt, 30.4 mV (ff_hot) to
+64.6 mV (ss_cold) over the corners (dc bench); the product response steps up by 2.6 to 3.9 dB above
+about 4 MHz (the common-mode tap's high-pass term, which does not bias the correlator's mean) and
+is 175 to 210 MHz wide against its 10 kHz gain; the a/b pole is 176 MHz (ff_hot) to 233 MHz (sf_cold); the least Vds − Vdsat of the devices held to saturation is 57 mV
+(sf_cold), while the squarer tails run in triode at the cold low-supply corners by design; the
+diode loads are steered at most 72.5 % at the grid's corners (load_swing); the macro reaches its
+operating point from power-up at every corner (startup). The project's own rows (typical_multiplies,
+headroom, load_swing, startup) are met.
 
 Open items, each with its reason, are in [signoff/pending](signoff/pending), which CI prints.
 

@@ -1,9 +1,10 @@
 # bias: reference mirror, constant-overdrive squarer-tail line, DAC cascode line
 
 Schematic: `xschem/bias.sch` (netlist: `make build/netlist/bias.spice`).
-Bench: `benches/blocks/bias_probe.sp`; run it with a scratch configuration holding
-`include = "signoff/diasquare.limits.toml"` and one `[[bench]]` (`name = "bias_probe"`,
-`deck = "benches/blocks/bias_probe.sp"`), then `signoff sim <that toml> bias_probe --corner tt,ss_cold,ss_hot,ff_hot,sf_cold`.
+Bench: `benches/blocks/bias_probe.sp`, the bench `bias_probe` of signoff/diasquare.toml:
+`make netlist && signoff sim signoff/diasquare.toml bias_probe --corner tt,ss_cold,ss_hot,ff_hot,sf_cold`.
+(The figures below were first made with the same deck under a scratch configuration that listed no
+cells and included the netlist itself; the deck now takes the cell from the project's configuration.)
 
 Ports, in order: `VDD VSS iref vbn vbsq vbnc`.
 

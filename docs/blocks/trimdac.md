@@ -71,9 +71,8 @@ transconductor's gain, which the replica does not see.
 
 ## Bench and results
 
-Bench: `benches/blocks/trimdac_probe.sp`, run through signoff's header with a scratch configuration
-(`include = "signoff/diasquare.limits.toml"` and a `[[bench]]` `dac_probe` on that deck):
-`signoff sim CONFIG dac_probe --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0`
+Bench: `benches/blocks/trimdac_probe.sp`, the bench `dac_probe` of signoff/diasquare.toml:
+`make netlist && signoff sim signoff/diasquare.toml dac_probe --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0`
 (and `--samples 30` with a `samples = 30` row for mismatch). Stand-ins for the bias block:
 vbn from an lvt W 8 / L 1 diode fed iref (20 uA), vbnc = vbn + 0.35 V, vbsq from an lvt W 48 / L 3
 diode fed 110 uA. outp and outn held at VDD - 0.35 V; all 63 codes in one DC sweep; again with
@@ -84,7 +83,8 @@ Assumed: the squarer's FS_I = K * vmax^2 with vmax = 0.1 V, so 0.40 to 0.43 % FS
 The figures below are in % of this FS_I; the macro's own FS also moves with the transconductor's
 gain, which this bench does not see.
 
-Nominal (no mismatch), run `signoff sim scratch/trimdac2/probe.toml dac_probe --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0`:
+Nominal (no mismatch), run `signoff sim CONFIG dac_probe --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0`
+(CONFIG then a scratch configuration with the same deck; now signoff/diasquare.toml):
 
 | corner | K mA/V2 | vref mV | ILSB nA | LSB % FS_I | largest / smallest step nA | range uA | Idd total uA |
 |---|---|---|---|---|---|---|---|
