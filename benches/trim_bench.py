@@ -62,9 +62,19 @@ def checked(log, temp, vdd):
     return log
 
 
+def alter_bits(code, vdd):
+    """Control lines that set the trim sources vt5..vt0 to code at supply vdd."""
+    return [f"alter vt{5 - i} dc={b * vdd}" for i, b in enumerate(code_to_bits(code))]
+
+
+def code_name(code):
+    """The name of code's output in the sweep log: vcode_m31 .. vcode_p31."""
+    return f"vcode_{'m' if code < 0 else 'p'}{abs(code)}"
+
+
 def run_at(vdd, temp, code, body, name):
-    lines = [f"alter vt{5 - i} dc={b * vdd}" for i, b in enumerate(code_to_bits(code))]
-    text = deck(vdd, temp, "\n".join(lines + [body]), bits=".param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0")
+    text = deck(vdd, temp, "\n".join(alter_bits(code, vdd) + [body]),
+                bits=".param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0")
     return checked(ngspice.run(text, FOLDER, name), temp, vdd)
 
 
@@ -84,29 +94,25 @@ def main():
     vdd0, temp0 = TRIM_POINT
     # 1. the production trim
     op = "op\nlet vsupply = v(VDD)\nprint vsupply\nlet vout = v(outp) - v(outn)\nprint vout"
-    measure = NgspiceMeasure(deck(vdd0, temp0, op), FOLDER, "search")
+    measure = NgspiceMeasure(deck(vdd0, temp0, op), FOLDER, "search",
+                             check=lambda log: checked(log, temp0, vdd0))
     result = search(measure)
-    for code, _ in measure.runs:
-        tag = f"search_{'m' if code < 0 else 'p'}{abs(code):02d}"
-        checked((FOLDER / f"{tag}.log").read_text(errors="replace"), temp0, vdd0)
     code = result.code
 
     # 2. at the trim point: FS, the 63 codes, feedthrough
     body = [FS_BODY.format(vfs=VFS), "alter vx dc=0", "alter vy dc=0"]
     for c in range(-31, 32):
-        body += [f"alter vt{5 - i} dc={b * vdd0}" for i, b in enumerate(code_to_bits(c))]
-        tag = f"m{-c}" if c < 0 else f"p{c}"
-        body += ["op", "let vc = v(outp) - v(outn)", f"echo \"vcode_{tag} = $&vc\""]
-    body += [f"alter vt{5 - i} dc={b * vdd0}" for i, b in enumerate(code_to_bits(code))]
+        body += alter_bits(c, vdd0) + ["op", "let vc = v(outp) - v(outn)", f"echo \"{code_name(c)} = $&vc\""]
+    body += alter_bits(code, vdd0)
     for src in ("vx", "vy"):
         for k, v in enumerate(GRID):
             body += [f"alter {src} dc={v}", "op", "let vf = v(outp) - v(outn)", f"echo \"ft_{src}_{k} = $&vf\""]
         body += [f"alter {src} dc=0"]
     log = run_at(vdd0, temp0, code, "\n".join(body), "sweep")
-    names = ["vout", "vfull"] + [f"vcode_{'m' if c < 0 else 'p'}{abs(c)}" for c in range(-31, 32)]
+    names = ["vout", "vfull"] + [code_name(c) for c in range(-31, 32)]
     names += [f"ft_{s}_{k}" for s in ("vx", "vy") for k in range(len(GRID))]
     got = ngspice.values(log, names)
-    vcode = {c: got[f"vcode_{'m' if c < 0 else 'p'}{abs(c)}"] for c in range(-31, 32)}
+    vcode = {c: got[code_name(c)] for c in range(-31, 32)}
     if abs(vcode[0] - result.offset_before) > 2e-6:
         raise ngspice.SimulationError(f"code 0 gave {vcode[0]:.6e} V in the sweep and {result.offset_before:.6e} V "
                                       "in the search: the runs did not share one mismatch draw")

@@ -87,20 +87,25 @@ class NgspiceMeasure:
 
     The template prints ``vout`` (Vout = outp - outn, V) at common mode. Each
     run writes folder/<name>_<m|p><NN>.sp and .log; runs lists (code, Vout).
+    check, when given, is called on each run's log before it is read and raises
+    SimulationError when the run is not the one meant (supply, temperature).
     """
 
-    def __init__(self, template, folder, name="trim"):
+    def __init__(self, template, folder, name="trim", check=None):
         if "{bits}" not in template:
             raise ValueError("trim deck template has no {bits} placeholder")
         self.template = template
         self.folder = Path(folder)
         self.name = name
+        self.check = check
         self.runs = []
 
     def __call__(self, code):
         deck = self.template.replace("{bits}", bit_params(code))
         tag = f"{self.name}_{'m' if code < 0 else 'p'}{abs(code):02d}"
         log = ngspice.run(deck, self.folder, tag)
+        if self.check is not None:
+            self.check(log)
         vout = ngspice.values(log, ["vout"])["vout"]
         self.runs.append((code, vout))
         return vout

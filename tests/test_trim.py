@@ -190,6 +190,16 @@ def test_ngspice_measure_end_to_end(tmp_path):
     assert (tmp_path / "trim_m07.log").is_file() and (tmp_path / "trim_p00.sp").is_file()
 
 
+def test_ngspice_measure_stops_on_a_failed_log_check(tmp_path):
+    # A check that rejects every log (as the trim bench's does for a wrong supply) stops the search.
+    def reject(log):
+        raise SimulationError("not the run meant")
+    measure = trim.NgspiceMeasure((CASES / "divider_trim.sp.tmpl").read_text(), tmp_path, check=reject)
+    with pytest.raises(SimulationError):
+        trim.search(measure)
+    assert measure.runs == []
+
+
 def test_ngspice_measure_needs_the_bits_placeholder(tmp_path):
     with pytest.raises(ValueError):
         trim.NgspiceMeasure("* no placeholder\n.end\n", tmp_path)
