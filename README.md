@@ -25,7 +25,7 @@ kit passives, simulated on the schematic; the matched core is not drawn yet.
 
 Every figure below is **schematic** (no layout yet), from one run of `signoff run signoff/diasquare.toml`
 on 2026-12-24 at commit fd410e8 (7.5 minutes on 8 cores; verdict: every binding row met on the schematic,
-model_error not built). Limits are the specification's; "tt" is 1.8 V and 27 C,
+model_error not built; CI on a clean clone at commit 6e90e7c, whose circuit is the same, gave the same verdict, SIGNOFF OPEN, in 491 s). Limits are the specification's; "tt" is 1.8 V and 27 C,
 the other corners are ss_cold (ss, 1.62 V, -20 C), ss_hot (ss, 1.62 V, 100 C), ff_hot (ff, 1.98 V,
 100 C) and sf_cold (sf, 1.62 V, -20 C). Trimmed figures are trimmed at 27 C and 1.8 V on each
 corner's process and each of 30 fixed mismatch seeds.
