@@ -1,5 +1,5 @@
 * force: the common bench fixture of diasquare (supplies, reference, inputs, trim pins, load).
-* Needs the corner's parameters vdd, vcm, cload and iref (signoff's header), and the deck's
+* Needs the corner's parameters vdd, vcm, cload, iref and rsrc (signoff's header), and the deck's
 * xv and yv (differential DC inputs, V), xac and yac (AC magnitudes) and t5..t0 (trim bits, 0 or 1).
 * x = xp - xn and y = yp - yn about vcm; vx and vy also carry the AC and noise excitations.
 * The supply is flat in time; its pwl is there for the startup bench to turn into a ramp.
@@ -8,10 +8,15 @@ vss VSS 0 0
 iiref VDD iref {iref}
 vx vx 0 dc {xv} ac {xac}
 vy vy 0 dc {yv} ac {yac}
-exp xp 0 vol='vcm + v(vx)/2'
-exn xn 0 vol='vcm - v(vx)/2'
-eyp yp 0 vol='vcm + v(vy)/2'
-eyn yn 0 vol='vcm - v(vy)/2'
+exp sxp 0 vol='vcm + v(vx)/2'
+exn sxn 0 vol='vcm - v(vx)/2'
+eyp syp 0 vol='vcm + v(vy)/2'
+eyn syn 0 vol='vcm - v(vy)/2'
+* driving stage: rsrc a pin, noiseless so that .noise gives the macro's own noise
+rsxp sxp xp {rsrc} noisy=0
+rsxn sxn xn {rsrc} noisy=0
+rsyp syp yp {rsrc} noisy=0
+rsyn syn yn {rsrc} noisy=0
 vt5 trim5 0 {t5*vdd}
 vt4 trim4 0 {t4*vdd}
 vt3 trim3 0 {t3*vdd}
