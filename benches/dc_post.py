@@ -1,9 +1,4 @@
-"""dc post: fit the 9 x 9 grid that benches/dc.sp wrote (grid.log in $SIGNOFF_DIR) with the product's fit.
-
-Prints nonlin_pct (worst abs residual of k*x*y + c, % FS), offdiag_pct (the same over |x| != |y|, [R7]),
-fs_mv (Vout(+150, +150) - Vout(0, 0)), gain (k, 1/V) and offset_mv (Vout(0, 0)).
-A missing or garbled grid raises, so the run fails.
-"""
+"""Fit of the dc grid (grid.log in $SIGNOFF_DIR)."""
 import os
 import sys
 from pathlib import Path

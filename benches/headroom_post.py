@@ -1,18 +1,4 @@
-"""headroom post: least Vds - Vdsat over the macro's MOS devices [R1, R2].
-
-Reads the tables that `show m : vds vdsat id` wrote for the five input points (headroom_0..4.log in
-$SIGNOFF_DIR). ngspice reports both polarities with the type's sign, so Vds - Vdsat > 0 is saturation.
-Devices carrying under 1 nA (logic at rest, switches that are off) or with under 20 mV across them
-(switches that are on, meant to be in triode) are not held to saturation. Two kinds may leave it by
-design, and their least margin is printed apart as triode_ok_margin_mv: the squarer tails and the
-DAC's replica tail (xmt, xmtr: dp - dn does not depend on IT), and the lower devices of the DAC's
-series stacks (unit stacks xmurb, xmub and the vbn copy xmnr1-3: a stack works as one longer device,
-its lower parts in triode).
-Also load_steer_pct: how far the grid's corners steer the transconductors' diode loads,
-|Ia - Ib| / (Ia + Ib) (100 % would cut one load off; the second review's case 1).
-Prints vds_margin_mv (the least over the devices held to saturation), the device it belongs to,
-triode_ok_margin_mv, and the count of devices read; a missing table or an unreadable line fails the run.
-"""
+"""Least Vds - Vdsat over the macro's MOS devices, and the load steering."""
 import os
 import re
 import sys
@@ -41,6 +27,9 @@ for point in range(5):
                     if load:
                         loads.setdefault(load[1], {})[load[2]] = abs(ident)
                     margin = vds - vdsat
+                    # Squarer and replica tails may leave saturation (dp - dn does not depend on IT),
+                    # as may the lower devices of the DAC's series stacks; their margin is printed apart.
+                    # Off devices (under 1 nA) and on switches (under 20 mV) are not held to saturation.
                     if re.search(r"\.xs\d\.xmt|\.xdac\.(xmu(r?)b|xmnr[123]|xmtr)", name):
                         tail = margin if tail is None else min(tail, margin)
                     elif abs(ident) >= 1e-9 and abs(vds) >= 0.02 and (worst is None or margin < worst):

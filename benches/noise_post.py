@@ -1,11 +1,4 @@
-"""noise post: split the output noise at 10 MHz into its parts [R9], from noise_parts.log in $SIGNOFF_DIR.
-
-Each device's output-referred density (V/rtHz) is squared and summed by block: squarers (xcore.xs*),
-transconductors (xcore.xg*), loads (xload), bias (xbias) and trim DAC (xdac). Printed as
-input-referred densities (nV/rtHz, the part's output density over the gain |onoise/inoise|) and as
-shares of the output noise power (%). The run fails if the log did not use the Sparse solver, if
-the file is missing, or if the parts do not add up to the total within 1 %.
-"""
+"""Output noise at 10 MHz split by block (noise_parts.log in $SIGNOFF_DIR)."""
 import os
 import re
 import sys

@@ -1,9 +1,4 @@
-"""make typ: the whole multiplier at typical, read back from the dc and power runs of `signoff sim`.
-
-Prints the 9 x 9 table of Vout (mV; rows y, columns x, +/-150 mV), FS, k, the nonlinearity of the
-product's fit and the power, and writes docs/plots/typ_vout_vs_x.png (Vout against x for the nine
-values of y). Every figure here is schematic, from the runs named on the plot.
-"""
+"""Report of make typ: the dc grid and power at tt, and the Vout-against-x plot (generated)."""
 import re
 import sys
 from pathlib import Path
@@ -39,7 +34,7 @@ ax.grid(alpha=0.3)
 ax.legend(title="y (mV)", fontsize=6, title_fontsize=7, ncol=1, loc="center left", bbox_to_anchor=(1.0, 0.5))
 fig.text(0.01, 0.01, "made by make typ (benches/typ_report.py) from signoff sim dc --corner tt", fontsize=6)
 fig.tight_layout()
-out = ROOT / "docs/plots/typ_vout_vs_x.png"
+out = ROOT / "doc/plots/typ_vout_vs_x.png"
 out.parent.mkdir(parents=True, exist_ok=True)
 fig.savefig(out)
 print(f"wrote {out.relative_to(ROOT)}")

@@ -47,7 +47,7 @@ named beside them.
 - Fix: the bench moves the input sources with alter, from a value read off a node, and each point
   was checked (the two squarer tails swap roles between x + y and x - y).
 
-## 5. Bias block, three first tries (from the bias block's design, docs/blocks/bias.md)
+## 5. Bias block, three first tries (from the bias block's design, doc/blocks/bias.md)
 
 - A regular pfet_01v8 mirror needed Vsg of 1.29 V at 10 uA, too much at 1.62 V: pfet_01v8_lvt at L = 4.
 - A half-width NMOS copy gave 9.2 uA instead of 10 at ss_cold (-8 %): the same unit is copied at
@@ -67,7 +67,7 @@ named beside them.
   so the overdrives, G and the matching area stay as they were and gm_p rises with the current:
   a/b pole 186 MHz, bandwidth 107 MHz at ss_hot; power 1.48 mW at tt.
 
-## 7. Trim DAC, first cut (from the trim DAC's design, docs/blocks/trimdac.md)
+## 7. Trim DAC, first cut (from the trim DAC's design, doc/blocks/trimdac.md)
 
 - pfet_01v8 replica loads: Vsg 1.3 V put the replica's drains at 0.5 V and the replica in triode:
   pfet_01v8_lvt loads.
