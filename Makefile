@@ -43,10 +43,12 @@ trim: netlist
 	@for f in build/signoff/diasquare.sim.trim/spec/trim/tt_sample_*/trim_result.json; do \
 	  echo "== $$f"; $(PYTHON) -c 'import json,sys; r=json.load(open(sys.argv[1])); print("code = %d  bits t5..t0 = %s  offset before = %.3f mV  after = %.3f mV  FS = %.2f mV" % (r["code"], "".join(map(str, r["bits_t5_to_t0"])), r["offset_before_mv"], r["offset_after_mv"], r["fs_mv"]))' $$f; done
 
-# The project's tests: the product's pytest tests, then the sign-off, then the open items.
+# The project's tests: the product's pytest tests, the sign-off of every configuration, the open items.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
 
 # Not built yet (later issues): layout, pex, model.
 layout pex model:
