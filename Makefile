@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist typ corners mc trim test clean
+.PHONY: netlist typ corners mc trim test layout pex model clean
 netlist: $(NETLISTS)
 
 # xschem netlists each leaf headless as a subcircuit; a netlist that does not end in .ends is refused.
@@ -48,8 +48,32 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG); status=$$?; echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
 
-# Not built yet (later issues): layout, pex, model.
-layout pex model:
+# The drawn core: Magic runs layout/core.tcl, which places the kit's device generators and writes
+# build/layout/core.gds; the script prints the core's size as its last line, or it has failed.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds build/netlist/core.spice
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) $< </dev/null >build/layout/magic.log 2>&1 || true
+	@grep '^core: ' build/layout/magic.log || { grep -i error build/layout/magic.log; rm -f $@; exit 1; }
+
+# The core's schematic for LVS: the gm and squarer leaves and the core's wiring, less its wire-load
+# estimates (the capacitors named cw), which the extraction replaces.
+build/netlist/core.spice: build/netlist/gm.spice build/netlist/squarer.spice spice/core.spice
+	{ cat build/netlist/gm.spice build/netlist/squarer.spice; grep -v '^cw' spice/core.spice; } >$@
+
+# The layout picture (klayout's Python module, as PYTHON_EXE has it)
+doc/plots/core_layout.png: build/layout/core.gds layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py
+
+# The core extracted by signoff (capacitance only) and its bench rerun on it at every corner.
+pex: layout netlist
+	signoff extract signoff/core.toml core
+	signoff sim signoff/core.toml ac -j 2
+
+# Not built yet (a later issue): model.
+model:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
