@@ -36,11 +36,6 @@ proc via1 {x y} { at [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$
 proc via2 {x y} { at [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]; sky130::via2_draw }
 proc via3 {x y} { at [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]; sky130::via3_draw }
 
-proc netname {role} {
-    if {$role in $::shared} { return $role }
-    return $role$::half
-}
-
 # ---------------------------------------------------------------- device cells
 
 # Per kind: generator, gate-to-poly-contact distance, and how far the generated cell reaches
@@ -157,8 +152,8 @@ proc island {fingers {start s}} {
 proc dummy {net} { list $net $net $net }
 
 # A row of islands from u0 outward, diffusion bottom at y, gates wired up into band above and
-# strips down into band below. A dummy's gate is tied to its own strip when the band above
-# has no track of its net. Returns the row's extents {u0 u1 ytop}.
+# strips down into band below. A dummy (an island of one net) has its gate tied to its own
+# strip. Returns the row's extents {u0 u1 ytop}.
 proc row {kind u0 y islands above below} {
     set l [k $kind l]; set fw [k $kind fw]; set gtp [k $kind gtp]
     lassign [k $kind margins] ms mb mt
@@ -391,7 +386,7 @@ proc half {h} {
     trunk VDD $uv {M N} 1.0
     set ::outer [expr {$uv + 1.0}]
     set ::bottom [expr {min([lindex $res 2], $::ty(C,VSS))}]
-    if {$h == 1} { pin VDD m1 [X $uv] $::ty(N,VDD) }
+    if {$h == 1} { pin VDD m1 [X $uv] [expr {$::ty(N,VDD) + 0.5}] }
 
     # MIM over the pairs and loads; its cm reaches the pocket's cm track through m4
     lassign [mims [expr {$::inner - 1.5}] $::mimy] uj uend
@@ -432,8 +427,9 @@ rect m3 [expr {-$mimend}] [expr {$mimy - $ch/2}] $mimend [expr {$mimy + $ch/2}]
 
 tracks
 
-foreach net {VSS xp xn yp yn vbn vbsq} band {B T T T T M B} {
-    pin $net [expr {$net eq "VSS" ? "m1" : "m2"}] 0 $ty($band,$net)
+pin VSS m1 0 [expr {$ty(B,VSS) - 0.5}]
+foreach net {xp xn yp yn vbn vbsq} band {T T T T M B} {
+    pin $net m2 0 $ty($band,$net)
 }
 foreach h {1 2} {
     foreach net {dp dn} {

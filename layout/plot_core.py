@@ -16,6 +16,20 @@ view = lay.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(layers)
 view.max_hier()
+
+# MIM plates (met3, capm, met4) as outlines and their via3 arrays hidden, so the devices under
+# them show
+plates = {(70, 20), (71, 20), (89, 44)}
+node = view.begin_layers()
+while not node.at_end():
+    props = node.current().dup()
+    layer = (props.source_layer, props.source_datatype)
+    if layer in plates or layer == (70, 44):
+        props.dither_pattern = 1
+        props.visible = layer != (70, 44)
+        view.set_layer_properties(node, props)
+    node.next()
+
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
