@@ -388,10 +388,11 @@ proc half {h} {
     set ::bottom [expr {min([lindex $res 2], $::ty(C,VSS))}]
     if {$h == 1} { pin VDD m1 [X $uv] [expr {$::ty(N,VDD) + 0.5}] }
 
-    # MIM over the pairs and loads; its cm reaches the pocket's cm track through m4
+    # MIM over the squarer tail and the tap resistors: over the gm rows its bottom plate added
+    # 14 fF to each a/b net. cm goes up to the pocket's track in m4.
     lassign [mims [expr {$::inner - 1.5}] $::mimy] uj uend
     set x [X $uj]
-    rect m4 [expr {$x-1.1}] [expr {$::ty(N,cm)-0.5}] [expr {$x+1.1}] $::mimy
+    rect m4 [expr {$x-1.1}] [expr {min($::ty(N,cm)-0.5, $::mimy)}] [expr {$x+1.1}] [expr {max($::ty(N,cm)+0.5, $::mimy)}]
     rect m3 [expr {$x-0.5}] [expr {$::ty(N,cm)-0.5}] [expr {$x+0.5}] [expr {$::ty(N,cm)+0.5}]
     via3 $x $::ty(N,cm)
     via2 $x $::ty(N,cm)
@@ -410,7 +411,7 @@ set edge3 [expr {min($ybottom - 0.6, $edge2 - 0.4 - 2.4 - 0.085) - [fit unit]}]
 set ybottom [band B [expr {$edge3 - 0.8}] {s dp dn VSS vbsq}]
 set edge4 [expr {min($ybottom - 0.6, $edge3 - 0.13 - 2.4 - 0.5) - [fit sqtail]}]
 band C [expr {$edge4 - 0.8}] {s VSS}
-set mimy [expr {round(($ty(T,yn) + $ty(M,VSS)) * 50) / 100.0}]
+set mimy [expr {round(($ty(B,vbsq) - 1.0 - ([dict get $size(mim) L] + 0.4) / 2) * 100) / 100.0}]
 set mimend 0
 
 half 1
@@ -419,7 +420,7 @@ half 2
 # VSS on the axis: every band's VSS track and the MIM bottom plates
 set half 0; set side 1
 trunk VSS 0 {M N B C} 1.0
-rect m1 -0.5 $mimy 0.5 $ty(M,VSS)
+rect m1 -0.5 $mimy 0.5 $ty(C,VSS)
 via1 0 $mimy
 via2 0 $mimy
 set ch [expr {[dict get $size(mim) L] + 0.4}]

@@ -33,9 +33,13 @@ rows. Fingers are listed from the axis outward, with a bar between diffusion isl
 | squarer tail | MT, W 48 / L 3, 4 fingers | tap, dummy, 4 × MT, dummy, tap |
 | band C | strip tracks s, VSS | |
 
-The two MIM caps of each squarer (2 × 32 × 32 µm) sit over that half's pairs and loads. Their
-bottom plates (VSS, metal3) are one plate across the core, which shields the rows below from the
-top plates (cm, metal4). An m4 strap takes cm down to the pocket's cm track.
+The two MIM caps of each squarer (2 × 32 × 32 µm) sit below the pocket, over the squarer tail and
+the lower half of the tap resistors. Their bottom plates (VSS, metal3) are one plate across the
+core, which shields the rows below from the top plates (cm, metal4), and an m4 strap takes cm up to
+the pocket's cm track. They were first drawn over the pairs and loads, where the plate added
+about 14 fF to each a/b net; over the pocket it added 2 to 4 fF to each squarer output instead.
+Below the pocket neither kind of net runs under them, and the extracted bandwidth at ss_hot rose
+from 86.4 to 87.2 MHz (`signoff sim signoff/core.toml ac --corner ss_hot`).
 
 Supplies: a VSS trunk runs down the axis and reaches every band's VSS track and the MIM plate; a
 VDD trunk at each outer edge feeds the loads and the pocket's n-well ring.
