@@ -44,12 +44,14 @@ Each failure met while drawing the core, with its cause and fix. Runs are `make 
 
 ## 6. The core's bandwidth row is missed on the extracted core
 
-- Seen: core_bandwidth 86.4 MHz at ss_hot, 93.2 to 97.2 MHz at the other corners, against 100
+- Seen: core_bandwidth 87.2 MHz at ss_hot and 94.0 to 98.3 MHz at the other corners, against 100
   (`signoff run signoff/core.toml -j 2`, extracted). The schematic gives 92.6 MHz at ss_hot and
   103.2 MHz at tt with the same bench.
 - Cause: the row was already missed on the schematic at ss_hot, because of the input pins'
-  capacitance through rsrc (second review, R12). The layout adds about 70 fF to each a/b net, of
-  which 12 fF was a-to-b coupling in the first draw (adjacent tracks and trunks).
-- Fix so far: the a and b tracks are 1 µm apart with a quiet track between them and the trunks are
-  interleaved, which took the a-to-b coupling to 3 fF and the ss_hot figure from 85.9 to 86.4 MHz.
-  The remaining shortfall waits for the smaller input pairs.
+  capacitance through rsrc (second review, R12). The first draw added about 72 fF to each a/b
+  net: 12 fF of a-to-b coupling from adjacent tracks and trunks, and 14 fF from the MIM's bottom
+  plate, which lay over the gm rows.
+- Fix so far: the a and b tracks are 1 µm apart with a quiet track between them, the trunks are
+  interleaved, and the MIM sits below the pocket, over the squarer tail and tap resistors. That
+  took the a/b nets to about 57 fF and the ss_hot figure from 85.9 to 87.2 MHz. The remaining
+  shortfall waits for the smaller input pairs.

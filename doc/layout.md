@@ -87,13 +87,14 @@ schematic netlist edited to match, `signoff run signoff/core.toml --only drc,lvs
 
 ## Results
 
-All figures are from `signoff run signoff/core.toml -j 2` at commit d60eb7f (extracted, C only).
+All figures are from `signoff run signoff/core.toml -j 2` at commit 60c9d0e (extracted, C only).
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck (sky130A_mr) and Magic's full rules | 0 errors |
 | LVS (Magic and netgen) | match |
 | Area (core.area_um2) | 16 832 µm², about 157 × 108 µm |
+| Wiring capacitance (core.wiring_fF) | 1437 fF |
 | Layout fault `layout_y_unswapped` | caught by LVS |
 
 The core's bandwidth row (ac bench, rsrc 500 Ω on every input pin) is missed at every corner with
@@ -101,17 +102,18 @@ today's transconductor sizes:
 
 | Corner | bw_mhz, extracted | ab_pole_mhz, extracted | bw_mhz, schematic |
 |---|---|---|---|
-| tt | 96.4 | 118.5 | 103.2 |
-| ss_cold | 93.2 | 124.0 | |
-| ss_hot | 86.4 | 114.8 | 92.6 |
-| ff_hot | 97.2 | 112.4 | |
-| sf_cold | 95.4 | 126.7 | |
+| tt | 97.4 | 119.7 | 103.2 |
+| ss_cold | 94.0 | 125.2 | |
+| ss_hot | 87.2 | 116.1 | 92.6 |
+| ff_hot | 98.3 | 113.6 | |
+| sf_cold | 96.2 | 127.9 | |
 
 The schematic figures are from `signoff sim signoff/core.toml ac --schematic --corner tt` (and
-`ss_hot`), with the core's wire-load estimates left out. The layout costs about 7 % of the
-bandwidth. Most of it is the a/b nets, which carry about 70 fF each after extraction against
-15 fF in the first cut's estimate. Part of that is the devices' own poly-to-contact fringe (the
-loads' gates next to their sources, the pairs' gates next to their drains), and the rest is the
-routing that joins loads, pairs, squarer gates and tap resistors across about 75 µm. The row was
-already missed on the schematic at ss_hot, through the input pins' capacitance (second design
-review, R12), and it waits on smaller input pairs (the architecture plan, Budgets).
+`ss_hot`), with the core's wire-load estimates left out. The layout costs about 6 % of the
+bandwidth. After extraction each a/b net carries about 57 fF against 15 fF in the first cut's
+estimate, each input pin about 30 fF, and each squarer output 8 to 10 fF. Part of the a/b figure
+is the devices' own poly-to-contact fringe (the loads' gates next to their sources, the pairs'
+gates next to their drains), and the rest is the routing that joins loads, pairs, squarer gates
+and tap resistors across about 75 µm. The row was already missed on the schematic at ss_hot,
+through the input pins' capacitance (second design review, R12), and it waits on smaller input
+pairs (the architecture plan, Budgets).
