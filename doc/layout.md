@@ -52,17 +52,18 @@ VDD trunk at each outer edge feeds the loads and the pocket's n-well ring.
 - In the pocket M3's two halves sit at the row ends around M1/M2, and all four devices share the
   row centre as centroid. The pocket's bodies are its own source s: the p-taps in the row tie the
   isolated p-well to s, and the deep n-well's n-tap ring is on VDD with a p-tap ring outside it.
-  The two pockets are mirror images, so a gradient between them reaches neither offset.
+  Each squarer's offset forms inside its own pocket, where the common centroid cancels a linear
+  gradient, so a gradient across the core leaves it alone; the two pockets are mirror images.
 - Every row ends in a dummy finger (all its terminals on the row's body net) and a body tap. The
   pair and pocket rows also have a tap at the centre, because their far fingers were otherwise
   more than 15 µm from a tap (latch-up rule LU.2).
 - RA and RB are interleaved A B B A A B B A in one kit array, so they share a centroid.
 - The two transconductors are mirror images, device for device. Only the gate vias of the y pairs
   differ, because the x−y copy has yp and yn swapped.
-- Diffusion is shared only between the two fingers around a drain, and each island is split at a
-  source. Each device then has exactly two island ends, both sources, and Magic's even split of a
-  shared strip gives every device the junction areas and perimeters of the schematic's `ad`,
-  `as`, `pd`, `ps` (nf-based) exactly, once parallel fingers are merged.
+- Islands are cut so that every device has exactly two island ends, both sources (a tail, with
+  its odd finger count, one source end and one drain end). Magic splits a shared strip evenly
+  between its two fingers, so every device gets the junction areas and perimeters of the
+  schematic's nf-based `ad`, `as`, `pd`, `ps` exactly once parallel fingers are merged.
 
 ## Running it
 
