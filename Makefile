@@ -72,7 +72,7 @@ pex: layout netlist
 	signoff extract signoff/core.toml core
 	signoff sim signoff/core.toml ac -j 2
 
-# Not built yet (a later issue): model.
+# Not built yet: the model (see signoff/pending).
 model:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
