@@ -1,0 +1,73 @@
+"""stability: the vref loop's gain by double injection at MF's gate (a command bench: once for each
+corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR).
+
+The cells come from signoff unchanged except for one net: in a copy of the netlist, MF's gate in
+trimdac is moved from og to og_mf, and benches/stability.sp joins the two through its probe source.
+The IP's own netlists carry no probe. Prints pm_deg, ugf_mhz, t_dc_db and t_dc_deg; exits non-zero
+when the netlist has no such gate, when ngspice fails, or when T at 1 kHz is not a negative loop's.
+"""
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from diasquare import ngspice  # noqa: E402
+
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
+DECK = ROOT / "benches" / "stability.sp"
+FIGURES = ["pm_deg", "ugf_mhz", "t_dc_db", "t_dc_deg"]
+
+
+def split_gate(text, cell="trimdac", device="xmf", net="og", probe_net="og_mf"):
+    """text with the gate of device in cell moved from net to probe_net (exactly one such line)."""
+    lines = []
+    inside = False
+    moved = 0
+    for line in text.splitlines():
+        words = line.split()
+        low = [w.lower() for w in words]
+        if low[:1] == [".subckt"]:
+            inside = len(low) > 1 and low[1] == cell
+        elif low[:1] == [".ends"]:
+            inside = False
+        elif inside and low[:1] == [device]:
+            if len(words) < 5 or low[2] != net:
+                raise ngspice.SimulationError(f"{device} in {cell} has its gate on {words[2:3]}, not {net}")
+            words[2] = probe_net
+            line = " ".join(words)
+            moved += 1
+        lines.append(line)
+    if moved != 1:
+        raise ngspice.SimulationError(f"found {moved} lines of {device} in {cell}, not one")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    cells = FOLDER / "loop_cells.spice"
+    cells.write_text(split_gate(Path(NETLIST).read_text()))
+
+    title, *body = DECK.read_text().splitlines()
+    for k, line in enumerate(body):
+        words = line.split()
+        if words[:1] == [".include"] and not words[1].startswith("/"):
+            body[k] = f".include {ROOT / words[1]}"
+    text = "\n".join([title, f".include {HEADER}", f".include {cells}"] + body) + "\n"
+
+    got = ngspice.values(ngspice.run(text, FOLDER, "stability"), FIGURES)
+    if got["t_dc_db"] <= 0 or abs(got["t_dc_deg"]) > 10:
+        raise ngspice.SimulationError(f"T at 1 kHz is {got['t_dc_db']:.2f} dB at {got['t_dc_deg']:.1f} deg: "
+                                      "not a negative loop with gain")
+    for name in FIGURES:
+        print(f"{name} = {got[name]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError, KeyError, ngspice.SimulationError) as exc:
+        print(f"stability: error: {exc}", file=sys.stderr)
+        sys.exit(1)
