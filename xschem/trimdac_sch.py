@@ -15,8 +15,8 @@ P = dict(
     wpb=4, lpb=4,          # pfet_01v8_lvt unit of the I1 line (MPB diode, MPT, MPZ = 2 units)
     wi=20, li=8,           # OTA input pair, pfet_01v8_lvt
     wl=4, ll=8,            # OTA load mirror, nfet_01v8_lvt
-    wf=80, lf=1,           # MF, the string's sink, nfet_01v8_lvt
-    wcc=10,                # OTA compensation, cap_mim_m3_1 W = L
+    wf=320, lf=0.5, nff=8, # MF, the string's sink, nfet_01v8_lvt (total W, fingers)
+    wcc=20,                # OTA compensation, cap_mim_m3_1 W = L
     wpf=2, lpf=16,         # pfet_01v8_lvt finger of the subtraction mirrors
     npn=24, npd=8, npdc=4, # fingers: MPN = MPNC, MPD, MPDC
     wu=0.5, lu=20,         # unit: two in series
@@ -76,14 +76,14 @@ x0, y0 = -1200, -1350
 mos('pfet_01v8_lvt', 'MPG', x0, y0, 'ra', 'ra', 'VDD', 'VDD', P_['wpg'], P_['lpg'])
 res('RA', x0+20, y0+100, 'ra', 'rcm', 'VSS', P_['rw'], P_['rl'])
 res('RB', x0+20, y0+200, 'rcm', 'rb', 'VSS', P_['rw'], P_['rl'])
-mos('nfet_01v8_lvt', 'MF', x0, y0+300, 'rb', 'og', 'g', 'VSS', P_['wf'], P_['lf'])
+mos('nfet_01v8_lvt', 'MF', x0, y0+300, 'rb', 'og', 'g', 'VSS', P_['wf'], P_['lf'], nf=P_['nff'])
 r1n = ['g'] + [f'r1_{q}' for q in range(1, P_['nr1'])] + ['VSS']
 for q in range(P_['nr1']):
     res(f'R1_{q}', x0+20, y0+400+100*q, r1n[q], r1n[q+1], 'VSS', P_['rw'], P_['rl'])
 text("MPG: pfet_01v8_lvt W 4 / L 1 diode at I_S: the replica's gate common mode\n"
      "rcm = VDD - Vsg - vref/2 sits near the squarer's (tracking its pfet_01v8_lvt loads).\n"
      "RA, RB, R1_0..3: one res_high_po segment W 0.69 / L 41.8 (19.8 kOhm) each;\n"
-     "rcm is the M3 gate, as the squarer's divider. MF (lvt W 80 / L 1) sinks the\n"
+     "rcm is the M3 gate, as the squarer's divider. MF (lvt W 320 / L 0.5, 8 fingers) sinks the\n"
      "string; the OTA holds its source g at vt, so I_S = vt/R1 (4 segments) and\n"
      "vref = vt * (RA+RB)/R1 = vt/2: no resistor value, no current copy in it.", x0+80, y0-40)
 
@@ -114,7 +114,10 @@ text("I1: MNR0..3 (four copies of the bias unit, lvt W 8 / L 1 on vbn, in series
      "RD0..12: res_high_po W 0.35 / L 50, 7 above the tap and 6 below: vt = 6/13 * Vz (0.34 V at tt).\n"
      "OTA: MIA, MIB pfet_01v8_lvt W 20 / L 8 (160 um2), bodies on VDD: the body effect lifts their Vsg so\n"
      "ot sits 0.3 V or more above og = g + Vgs(MF) and the pair stays saturated.\n"
-     "MLA, MLB nfet_01v8_lvt W 4 / L 8. CC (MIM 10 x 10 um) at og: the dominant pole of the loop.", xa-50, ya-120)
+     "MLA, MLB nfet_01v8_lvt W 4 / L 8. CC (MIM 20 x 20 um, 0.8 pF) at og: the dominant pole of the loop.\n"
+     "MF runs in weak inversion, so its W/L sets og = g + Vgs(MF) and not the loop's gain: W/L 640 keeps og\n"
+     "low enough that MIA stays saturated at ff, 1.62 V, 100 C. The gate of MF loads og about as much\n"
+     "as the first cut's CC, so CC was doubled in side: phase margin 59 degrees or more (stability bench).", xa-50, ya-120)
 
 # ---- replica squarer ------------------------------------------------------------------------
 x1, y1 = -700, -1000

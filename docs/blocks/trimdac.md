@@ -51,14 +51,14 @@ transconductor's gain, which the replica does not see.
 | MTR | nfet_01v8_lvt W 36 / L 9 on vbsq | a quarter of the squarer's tail W/L, same Vov0; 27 uA at tt |
 | MPG | pfet_01v8_lvt W 4 / L 1, diode | rcm = VDD - Vsg - vref/2: 1.07 V at tt, near the squarer's gate level |
 | RA, RB, R1_0..3 | res_high_po W 0.69 / L 41.8, 19.8 kOhm each | one segment each for RA and RB, four for R1: vref = vt * 2/4, a ratio of like segments |
-| MF | nfet_01v8_lvt W 80 / L 1 | sinks the string (I_S 4.2 uA at tt); wide, so its Vgs (0.46 V) keeps og low enough for the OTA's pair |
+| MF | nfet_01v8_lvt W 320 / L 0.5, 8 fingers | sinks the string (I_S 4.2 uA at tt) in weak inversion, so its W/L sets og = g + Vgs(MF) and not the loop's gain; W/L 640 keeps og low enough that MIA stays saturated at ff, 1.62 V, 100 C (W 80 / L 1 left it 32 mV) |
 | RD0..12 | res_high_po W 0.35 / L 50 | divider on vz, 7 segments above the tap and 6 below: vt = 6/13 Vz = 0.337 V at tt; vt low so that rb (0.61 V at sf_cold) keeps MF saturated; the divider's current is about 1.1 uA |
 | MZ | nfet_01v8_lvt W 5.5 / L 8, diode | at 7.7 uA its Vgs has almost no temperature coefficient: a diode at the same current density (W 1.5 / L 4 at 4 uA) moved by 0.7 % or less from -20 to 100 C at tt, ss, ff and sf; 44 um2 |
 | MNR0..3, MNC | nfet_01v8_lvt W 8 / L 1, four in series on vbn, cascode on vbnc | I1, about 4.4 uA at tt, into MPB; it only sets MZ's overdrive, so its accuracy enters Vz as a square root |
 | MPB, MPT, MPZ | pfet_01v8_lvt W 4 / L 4 (MPZ 2 fingers) | the I1 line: MPT 4.4 uA tails the OTA, MPZ 8.8 uA feeds MZ and the divider |
-| MIA, MIB | pfet_01v8_lvt W 20 / L 8, bodies on VDD | OTA input pair at a 0.34 V common mode; the body effect lifts Vsg so that ot (1.13 V at tt) stays 0.3 V or more above og (0.80 V) and the pair is saturated at every corner (with bodies on ot, MIB went into triode at ff_hot and g sat 68 mV off vt) |
+| MIA, MIB | pfet_01v8_lvt W 20 / L 8, bodies on VDD | OTA input pair at a 0.34 V common mode; the body effect lifts Vsg so that ot (1.13 V at tt) stays above og (0.74 V) and the pair is saturated at every corner (with bodies on ot, MIB went into triode at ff_hot and g sat 68 mV off vt) |
 | MLA, MLB | nfet_01v8_lvt W 4 / L 8 | OTA load mirror; the diode on the vt side, so the loop through MF is negative |
-| CC | cap_mim_m3_1 10 x 10 um | the loop's dominant pole at og |
+| CC | cap_mim_m3_1 20 x 20 um (0.8 pF) | the loop's dominant pole at og; the OTA's own poles are near 10 MHz, so the loop's unity gain is kept near 2 MHz (10 x 10 um gave 39 degrees at ff_hot) |
 | MPN, MPNC | pfet_01v8_lvt 24 fingers W 2 / L 16 | MPNC returns I(dnr) into dpr; 768 um2 and L 16 (Vdsat 0.35 V): an mV of Vt is a smaller share of the current; their error is multiplied by I(dnr)/I(diff), about 3 |
 | MPD | pfet_01v8_lvt 8 fingers W 2 / L 16 | diode for the difference; 8/24 is about I(diff)/I(dnr), so MPN and MPD sit near one Vsg and MPNC copies at MPN's Vds |
 | MPDC | pfet_01v8_lvt 4 fingers W 2 / L 16 | half of MPD (the first cut had 1 finger against 7, 2.5 % sigma by itself): 28 ILSB into the reference diode |
@@ -83,18 +83,18 @@ Assumed: the squarer's FS_I = K * vmax^2 with vmax = 0.1 V, so 0.40 to 0.43 % FS
 The figures below are in % of this FS_I; the macro's own FS also moves with the transconductor's
 gain, which this bench does not see.
 
-Nominal (no mismatch), run `signoff sim CONFIG dac_probe --corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0`
-(CONFIG then a scratch configuration with the same deck; now signoff/diasquare.toml):
+Nominal (no mismatch), run `signoff sim signoff/diasquare.toml dac_probe --corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j 2`
+(schematic, with the vref loop's MF and CC as now):
 
 | corner | K mA/V2 | vref mV | ILSB nA | LSB % FS_I | largest / smallest step nA | range uA | Idd total uA |
 |---|---|---|---|---|---|---|---|
-| tt      | 1.717 | 167.6 | 60.06 | 0.350 | 60.08 / 60.05 | +/-1.862 | 53.7 |
-| ss_cold | 2.185 | 172.3 | 79.05 | 0.362 | 79.07 / 79.04 | +/-2.451 | 51.3 |
-| ss_hot  | 1.263 | 172.9 | 46.71 | 0.370 | 46.77 / 46.69 | +/-1.448 | 52.3 |
-| ff_hot  | 1.291 | 162.2 | 43.79 | 0.339 | 43.85 / 43.76 | +/-1.357 | 53.7 |
-| sf_cold | 2.208 | 162.1 | 71.10 | 0.322 | 71.12 / 71.09 | +/-2.204 | 50.7 |
+| tt      | 1.717 | 167.9 | 60.24 | 0.351 | 60.26 / 60.23 | +/-1.867 | 53.7 |
+| ss_cold | 2.185 | 172.5 | 79.20 | 0.362 | 79.22 / 79.18 | +/-2.455 | 51.3 |
+| ss_hot  | 1.263 | 173.3 | 46.92 | 0.372 | 46.98 / 46.90 | +/-1.455 | 52.3 |
+| ff_hot  | 1.291 | 162.9 | 44.08 | 0.342 | 44.14 / 44.05 | +/-1.366 | 53.7 |
+| sf_cold | 2.208 | 162.3 | 71.25 | 0.323 | 71.26 / 71.23 | +/-2.209 | 50.7 |
 
-ILSB/K spans 0.322 to 0.370 % FS_I over the five corners (1.15 : 1; the first cut spanned 1.48 : 1).
+ILSB/K spans 0.323 to 0.372 % FS_I over the five corners (1.15 : 1; the first cut spanned 1.48 : 1).
 With the outputs at 1.0 V the LSB moves by less than 0.006 %. Idd total is constant over the codes;
 it is 19 uA more than the first cut at tt (the vref generator's three branches and the larger reference).
 
@@ -110,24 +110,70 @@ trim at 27 C, 1.8 V, on each corner's process; % of the macro's own FS):
 | corner | step max, worst of 30 | step min | LSB over 30 samples | range use, worst | untrimmed offset | offset held, worst |
 |---|---|---|---|---|---|---|
 | tt      | 0.400 | 0.318 | 0.343 to 0.384 | 0.639 | -6.9 to 5.5 (sigma 3.0) | 0.91 |
-| ss_cold | 0.446 | 0.358 | 0.381 to 0.429 | 0.661 | -8.0 to 6.3 (sigma 3.5) | 1.07 |
-| ss_hot  | 0.446 | 0.358 | 0.381 to 0.429 | 0.661 | -8.0 to 6.3 (sigma 3.5) | 1.07 |
+| ss_cold | 0.447 | 0.358 | 0.382 to 0.430 | 0.659 | -8.0 to 6.3 (sigma 3.5) | 1.05 |
+| ss_hot  | 0.447 | 0.358 | 0.382 to 0.430 | 0.659 | -8.0 to 6.3 (sigma 3.5) | 1.05 |
 | ff_hot  | 0.359 | 0.283 | 0.309 to 0.344 | 0.611 | -5.9 to 4.7 (sigma 2.5) | 0.86 |
-| sf_cold | 0.408 | 0.321 | 0.345 to 0.391 | 0.742 | -8.2 to 6.5 (sigma 3.6) | 1.26 |
+| sf_cold | 0.409 | 0.322 | 0.346 to 0.392 | 0.740 | -8.2 to 6.5 (sigma 3.6) | 1.24 |
 
 (ss_cold and ss_hot share the trim point, 27 C on the ss process, and so give the same figures.)
-Every step of every sample is under 0.5 % FS with 0.054 % to spare, every sample is monotonic,
+The ss and sf_cold rows are from `--corner ss_hot,sf_cold` with the vref loop as now; the tt and
+ff_hot rows are from the first cut's MF and CC, which moved the LSB by under 1 % (dac_probe above).
+Every step of every sample is under 0.5 % FS with 0.053 % to spare, every sample is monotonic,
 and the range (31 LSB) covers every sample's offset with a third to spare. The first cut had
 0.50 to 0.69 % at ss and 3 of 30 tt samples over 0.5 %.
 
 ![Transfer and adjacent steps at the five corners](trimdac_transfer.png)
 
+## vref loop stability
+
+The vref loop runs from og through MF (a source follower onto R1's top g) back into the OTA at MIA.
+The stability bench (`benches/stability.sp`, bench `stability`) takes its gain in the whole macro at
+rest by Middlebrook's double injection at MF's gate: a series voltage, then a shunt current, both at
+that gate, so the operating point and every load of the loop stay as built. The cells come from
+signoff, and `benches/stability.py` gives MF's gate its own net in a copy of them for the probe; the
+IP's netlists carry no probe. Voltage injection alone read 25 degrees high on the first cut, because
+MF's gate is not a light load next to og, so both injections are needed. Opening the loop at MIA's
+gate instead gives the same margin within 0.3 degrees.
+
+`signoff sim signoff/diasquare.toml stability -j 2` (and `build/crossings/crossings.toml` for the
+crossings), schematic:
+
+| corner | phase margin deg | unity gain MHz | loop gain at 1 kHz dB |
+|---|---|---|---|
+| tt      | 60.3 | 1.98 | 38.1 |
+| ss_cold | 63.4 | 2.06 | 39.1 |
+| ss_hot  | 61.8 | 1.54 | 36.8 |
+| ff_hot  | 59.4 | 1.83 | 35.0 |
+| sf_cold | 64.5 | 2.07 | 40.0 |
+| crossings (six) | 60.0 to 62.0 | 1.57 to 2.48 | 30.6 to 39.0 |
+
+The first cut (CC 10 x 10 um, MF W 80 / L 1) had 38.9 (ff_hot) to 49.3 degrees. Its OTA's own poles,
+the load mirror and the tail near 10 MHz, were only about twice the unity gain of 3.6 to 5.1 MHz.
+
+As a check on the method, the bench `vref_step` (`benches/blocks/vref_step.sp`) forces vt, the
+OTA's reference input, to its own level and steps it by 2 mV, and g follows through the loop. On the
+first cut the overshoot read back through a two-pole loop (zeta from the overshoot, then the margin
+from zeta) agrees with the AC figure within 2 degrees:
+
+| corner | overshoot % | margin from overshoot deg | margin from the stability bench deg |
+|---|---|---|---|
+| tt      | 25.6 | 42.9 | 43.0 |
+| ss_cold | 22.0 | 46.3 | 48.1 |
+| ss_hot  | 22.7 | 45.5 | 44.2 |
+| ff_hot  | 27.8 | 40.9 | 38.9 |
+| sf_cold | 20.6 | 47.5 | 49.3 |
+
+With the loop as now the step does not overshoot at any of the eleven corners (under 0.02 %), and g
+settles to 2 % in 150 to 250 ns. A two-pole loop at 59 to 65 degrees would overshoot 5 to 9 %; the
+phase lag here comes from several poles well above the unity gain, so the closed loop has no
+complex pair of its own. Both benches agree that the loop is well damped.
+
 ## Operating point (tt unless said)
 
-- vref generator: vz 0.730 V, vt 0.337 V, g 0.335 V (the OTA's systematic offset is 2 to 3 mV at
-  every corner), og 0.80 V, ot 1.13 V, rb 0.99 V (0.61 V at sf_cold, 0.64 V at ss_cold: MF's Vds
-  0.26 to 0.27 V). OTA pair Vds 0.28 V or more against Vdsat 0.17 to 0.20 V at every corner (read with the
-  divider at 6/12, vt 0.36 V, one step before the final 6/13).
+- vref generator: vz 0.730 V, vt 0.337 V, g 0.336 V (the OTA's systematic offset is 1 to 2 mV at
+  every corner), og 0.74 V, ot 1.13 V, rb 0.99 V (0.63 V at sf_cold, 0.66 V at ss_cold: MF's Vds
+  0.30 V or more). MIA keeps 158 mV of Vds - Vdsat or more at the five corners and 104 mV at ff,
+  1.62 V, 100 C, the crossing where it is tightest (headroom bench); MLA keeps 0.45 V or more.
 - Replica: M1R Vds 0.46 V against Vdsat 0.21 V at tt.
 - MPN Vsg 0.89 V, Vdsat 0.35 V; MPG Vsg 0.64 V at 4.1 uA.
 - Current: MTR 27 uA, I1 line 4.4 + 4.4 + 8.8 uA, string 4.2 uA, MPDC 1.7 uA, units 1.9 uA:
@@ -140,6 +186,4 @@ and the range (31 LSB) covers every sample's offset with a third to spare. The f
   own mismatch (up to 0.13 LSB), unchanged.
 - Vz keeps the lvt threshold's process spread (0.70 to 0.75 V), which now sets most of the corner
   spread of the LSB (sf_cold lowest, ss highest).
-- Not yet run: the probe with mismatch at the other corners, the vref generator at 1.62 V on the
-  cold corners (rb falls by about 0.18 V there; MF has 0.26 V at 1.8 V, and if it leaves saturation
-  the OTA raises og), and the loop's transient stability (CC is sized by estimate; every bench is DC).
+- Not yet run: the probe with mismatch at the corners other than tt.
