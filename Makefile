@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist typ corners mc trim test clean
+.PHONY: netlist typ corners mc trim crossings test clean
 netlist: $(NETLISTS)
 
 # xschem netlists each leaf headless as a subcircuit; a netlist that does not end in .ends is refused.
@@ -42,6 +42,11 @@ trim: netlist
 	$(SIM) trim --corner tt --samples 2
 	@for f in build/signoff/diasquare.sim.trim/spec/trim/tt_sample_*/trim_result.json; do \
 	  echo "== $$f"; $(PYTHON) -c 'import json,sys; r=json.load(open(sys.argv[1])); print("code = %d  bits t5..t0 = %s  offset before = %.3f mV  after = %.3f mV  FS = %.2f mV" % (r["code"], "".join(map(str, r["bits_t5_to_t0"])), r["offset_before_mv"], r["offset_after_mv"], r["fs_mv"]))' $$f; done
+
+# Each block's short benches at the crossings of the supply, temperature and passive ranges (six
+# corners outside the locked file, in a generated configuration); rewrites doc/crossings.md. Not for CI.
+crossings: netlist
+	$(PYTHON) benches/crossings.py
 
 # The project's tests: the product's pytest tests, then the sign-off, then the open items.
 test: netlist
