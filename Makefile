@@ -7,8 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist typ corners mc trim test layout pex model clean
-netlist: $(NETLISTS)
+.PHONY: netlist typ corners mc trim crossings test layout pex model clean
+netlist: $(NETLISTS) build/netlist/core.spice
 
 # xschem netlists each leaf headless as a subcircuit; a netlist that does not end in .ends is refused.
 build/netlist/%.spice: xschem/%.sch
@@ -20,32 +20,37 @@ build/netlist/%.spice: xschem/%.sch
 SIM := signoff sim $(CONFIG)
 
 # The whole multiplier at typical: the 9 x 9 grid, FS, k, nonlinearity, power, and a plot.
-typ: netlist
+typ: netlist layout
 	$(SIM) dc --corner tt
 	$(SIM) power --corner tt
 	$(PYTHON) benches/typ_report.py
 
 # Every corner bench at its five corners (no mismatch).
-corners: netlist
+corners: netlist layout
 	$(SIM) dc
 	$(SIM) ac
 	$(SIM) noise
 	$(SIM) headroom
 
 # The fixed-seed mismatch benches: the trim bench, 30 samples at each of the five corners.
-mc: netlist
+mc: netlist layout
 	$(SIM) trim
 
 # The production trim at tt on two mismatch samples: sign, then the five magnitude bits from the top,
 # through ngspice; writes the code and the offsets before and after (trim_result.json in each run).
-trim: netlist
+trim: netlist layout
 	$(SIM) trim --corner tt --samples 2
 	@for f in build/signoff/diasquare.sim.trim/spec/trim/tt_sample_*/trim_result.json; do \
 	  echo "== $$f"; $(PYTHON) -c 'import json,sys; r=json.load(open(sys.argv[1])); print("code = %d  bits t5..t0 = %s  offset before = %.3f mV  after = %.3f mV  FS = %.2f mV" % (r["code"], "".join(map(str, r["bits_t5_to_t0"])), r["offset_before_mv"], r["offset_after_mv"], r["fs_mv"]))' $$f; done
 
+# Each block's short benches at the crossings of the supply, temperature and passive ranges (six
+# corners outside the locked file, in a generated configuration); rewrites doc/crossings.md. Not for CI.
+crossings: netlist layout
+	$(PYTHON) benches/crossings.py
+
 # The project's tests: the product's pytest tests, the sign-off of every configuration, the open items.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
@@ -69,10 +74,12 @@ build/netlist/core.spice: build/netlist/gm.spice build/netlist/squarer.spice spi
 doc/plots/core_layout.png: build/layout/core.gds layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py
 
-# The core extracted by signoff (capacitance only) and its bench rerun on it at every corner.
+# The core extracted by signoff (capacitance only), then its own bench and the macro's corner
+# benches rerun on it at every corner.
 pex: layout netlist
 	signoff extract signoff/core.toml core
-	signoff sim signoff/core.toml ac -j 2
+	signoff sim signoff/core.toml ac
+	$(SIM) dc ac noise power headroom
 
 # Not built yet: the model (see signoff/pending).
 model:
