@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bias: tail, constant-overdrive squarer-tail and DAC-cascode bias lines from the 20 uA reference.
-Supply draw 52.5 uA at every corner (iref 20 + PMOS feed 20 + squarer replica 10 + vbnc 2.5).} -400 -620 0 0 0.3 0.3 {}
+Supply draw 52.5 uA at every corner (iref 20 + PMOS feed 20 + vbsq line 10 + vbnc 2.5).} -400 -620 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -500 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -470 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -440 0 0 {name=p3 lab=iref}
@@ -64,28 +64,36 @@ C {devices/lab_pin.sym} 820 -430 0 0 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l29 lab=pg}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l30 lab=vbsq}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l31 lab=VDD}
-T {MP2: one unit, Ia = Iref/2 = 10 uA into RB and MW.} 780 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -150 0 0 {name=RB W=1.41 L=70 model=res_high_po spiceprefix=X mult=1}
+T {MP2: one unit, 10 uA into MW and the RB/RX divider.} 780 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -150 0 0 {name=RB W=0.35 L=93 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -180 0 0 {name=l32 lab=vbsq}
 C {devices/lab_pin.sym} 800 -120 0 0 {name=l33 lab=w}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l34 lab=VSS}
-T {RB: 16.0 kOhm; Ia*RB = 0.16 V is the overdrive step
-above MW's Vgs. Sized to centre Vov0 on 0.15 V
-over the corners (res corner is +/-13%).} 820 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MW W=48 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l35 lab=w}
+T {RB, RX: Vgs multiplier, vbsq = Vgs(MW) * (1 + RB/RX).
+The tails sit RB/RX * Vt + (1 + RB/RX) * Vov(MW) above their
+threshold, a ratio of like resistors, so the res_high_po
+corner drops out. 93/240 sets Vov0 near 138 mV at tt, from
+the nonlinearity at ff, 1.98 V, -20 C. The string's 2 uA
+is kept small so that MW's current barely moves with R.} 820 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MW W=48 L=3 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l35 lab=vbsq}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l36 lab=w}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l38 lab=VSS}
-T {MW: replica of the squarer tail (W=48 L=3 lvt) at 10 uA,
-about Vt + 0.04 V: the Vt the tails are referred to.
-W=48 chosen over wider: its small Vov dilutes the
-RB process spread (Vov0 spread 1.27x, vs 1.41x at W=400).} 780 60 0 0 0.2 0.2 {}
+T {MW: copy of a squarer tail (W=48 L=3 nf=4 lvt) at 8 uA.
+At this density Vov(MW) rises with temperature about as fast
+as RB/RX * Vt falls, so Vov0 moves by 3 % or less from -20
+to 100 C (W=24 gives +13 %, W=96 -8 %).} 780 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -150 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -180 0 0 {name=l39 lab=vbsq}
-C {devices/lab_pin.sym} 1000 -120 0 0 {name=l40 lab=VSS}
-T {C1: ~1.9 pF, filters RB's noise and
-the squarer tails' Cgd kick on vbsq.} 1020 -110 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1000 -120 0 0 {name=l40 lab=w}
+T {C1: ~1.9 pF, across RB and not to VSS. RB*C1 is close to
+RX*Cgs(MW), so the divider is flat in frequency and the loop
+through MW has one pole (89 degrees; 53 with C1 to VSS).} 1020 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 650 0 0 0 {name=RX W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 650 -30 0 0 {name=l54 lab=w}
+C {devices/lab_pin.sym} 650 30 0 0 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 630 0 0 0 {name=l56 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MP3 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -430 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l42 lab=pg}
