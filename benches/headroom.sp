@@ -1,7 +1,4 @@
-* headroom: least Vds - Vdsat over every MOS of diasquare, at rest and at the four corners of the
-* input grid (x, y = +/-150 mV) [R1, R2]. headroom_post.py reads the tables that show writes.
-* Also at rest: load_vsg_mv (the diode loads' Vsg, which sets the squarer gates' common mode) and
-* squarer_source_mv (the squarers' common source, the tail's Vds).
+* headroom: least Vds - Vdsat over every MOS of diasquare, at rest and at the grid's four corners
 *-- include
 .include spice/core.spice
 .include spice/diasquare.spice
@@ -15,9 +12,7 @@ vfull vfull 0 {vfs}
 op
 show m : vds vdsat id > headroom_0.log
 let vsg = (v(VDD) - v(xdut.xcore.a1)) * 1e3
-let vs = v(xdut.xcore.xs1.s) * 1e3
 echo "load_vsg_mv = $&vsg"
-echo "squarer_source_mv = $&vs"
 let f = v(vfull)
 let mf = -v(vfull)
 set sf = "$&f"

@@ -4,9 +4,13 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from diasquare import devices  # noqa: E402
+
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-worst, worst_name, tail, count = None, "", None, 0
-steer = 0.0  # the diode loads' steering |Ia - Ib| / (Ia + Ib), worst over both cells and the five points
+netlist = devices.macro_devices(folder)
+worst, worst_name, tail, count, source = None, "", None, 0, None
+steer = 0.0  # |Ia - Ib| / (Ia + Ib) of the diode loads, worst over both cells and the five points
 for point in range(5):
     text = (folder / f"headroom_{point}.log").read_text()
     names, rows, loads = [], {}, {}
@@ -20,30 +24,41 @@ for point in range(5):
             rows[words[0]] = [float(w) for w in words[1:]]
             if len(rows[words[0]]) != len(names):
                 sys.exit(f"headroom: a short row in headroom_{point}.log: {line.strip()}")
-            if len(rows) == 3:
-                for name, vds, vdsat, ident in zip(names, rows["vds"], rows["vdsat"], rows["id"]):
-                    count += 1
-                    load = re.search(r"\.(xg[pm])\.xml([ab])", name)
-                    if load:
-                        loads.setdefault(load[1], {})[load[2]] = abs(ident)
-                    margin = vds - vdsat
-                    # Squarer and replica tails may leave saturation (dp - dn does not depend on IT),
-                    # as may the lower devices of the DAC's series stacks; their margin is printed apart.
-                    # Off devices (under 1 nA) and on switches (under 20 mV) are not held to saturation.
-                    if re.search(r"\.xs\d\.xmt|\.xdac\.(xmu(r?)b|xmnr[123]|xmtr)", name):
-                        tail = margin if tail is None else min(tail, margin)
-                    elif abs(ident) >= 1e-9 and abs(vds) >= 0.02 and (worst is None or margin < worst):
-                        worst, worst_name = margin, f"{name} at point {point}"
-    for cell, pair in loads.items():
-        if set(pair) != {"a", "b"}:
-            sys.exit(f"headroom: the loads of {cell} were not both read at point {point}")
-        steer = max(steer, abs(pair["a"] - pair["b"]) / (pair["a"] + pair["b"]))
-    if len(loads) != 2:
-        sys.exit(f"headroom: {len(loads)} of the two transconductors' loads were read at point {point}")
-if worst is None or tail is None:
+            if len(rows) < 3:
+                continue
+            for name, vds, vdsat, ident in zip(names, rows["vds"], rows["vdsat"], rows["id"]):
+                path = devices.lookup(name, netlist)
+                model, nets = netlist[path]
+                part = devices.block(path, model, nets)
+                count += 1
+                # an extracted device may have its drain and source named the other way round
+                margin = abs(vds) - abs(vdsat)
+
+                # diode loads: drain on gate, in a transconductor
+                if part in ("gm1", "gm2") and "pfet" in model and nets[0] == nets[1]:
+                    side = loads.setdefault(part, {})
+                    side[nets[0]] = side.get(nets[0], 0.0) + abs(ident)
+
+                # Squarer and replica tails may leave saturation (dp - dn does not depend on IT),
+                # as may the lower devices of the DAC's series stacks; their margin is printed apart.
+                # Off devices (under 1 nA) and on switches (under 20 mV) are not held to saturation.
+                squarer_tail = part.startswith("squarer") and nets[1] == "vbsq"
+                if squarer_tail or re.search(r"\.xdac\.(xmu(r?)b|xmnr[123]|xmtr)", path):
+                    tail = margin if tail is None else min(tail, margin)
+                    if squarer_tail and point == 0:
+                        source = abs(vds)
+                elif abs(ident) >= 1e-9 and abs(vds) >= 0.02 and (worst is None or margin < worst):
+                    worst, worst_name = margin, f"{path} at point {point}"
+    if sorted(loads) != ["gm1", "gm2"] or any(len(side) != 2 for side in loads.values()):
+        sys.exit(f"headroom: the loads of both transconductors were not read at point {point}")
+    for side in loads.values():
+        ia, ib = side.values()
+        steer = max(steer, abs(ia - ib) / (ia + ib))
+if worst is None or tail is None or source is None:
     sys.exit("headroom: no device was read")
 print(f"vds_margin_mv = {worst * 1e3:.1f}")
 print(f"triode_ok_margin_mv = {tail * 1e3:.1f}")
+print(f"squarer_source_mv = {source * 1e3:.1f}")
 print(f"devices_read = {count}")
 print(f"load_steer_pct = {steer * 100:.1f}")
 print(f"# least margin: {worst_name}")

@@ -1,11 +1,4 @@
-"""stability: the vref loop's gain by double injection at MF's gate (a command bench: once for each
-corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR).
-
-The cells come from signoff unchanged except for one net: in a copy of the netlist, MF's gate in
-trimdac is moved from og to og_mf, and benches/stability.sp joins the two through its probe source.
-The IP's own netlists carry no probe. Prints pm_deg, ugf_mhz, t_dc_db and t_dc_deg; exits non-zero
-when the netlist has no such gate, when ngspice fails, or when T at 1 kHz is not a negative loop's.
-"""
+"""Loop gain of the macro's two loops by double injection, each opened at one gate."""
 import os
 import sys
 from pathlib import Path
@@ -45,23 +38,37 @@ def split_gate(text, cell="trimdac", device="xmf", net="og", probe_net="og_mf"):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    cells = FOLDER / "loop_cells.spice"
-    cells.write_text(split_gate(Path(NETLIST).read_text()))
+# Each loop: the cell, its instance, the device whose gate is opened, the gate's net, the net the
+# gate moves to, and the figures' suffix. The deck is written for the DAC's vref loop; the bias
+# loop reuses it on its own nodes.
+LOOPS = [
+    ("trimdac", "xdac", "xmf", "og", "og_mf", ""),
+    ("bias", "xbias", "xmw", "w", "w_mw", "_vbsq"),
+]
 
+
+def main():
     title, *body = DECK.read_text().splitlines()
     for k, line in enumerate(body):
         words = line.split()
         if words[:1] == [".include"] and not words[1].startswith("/"):
             body[k] = f".include {ROOT / words[1]}"
-    text = "\n".join([title, f".include {HEADER}", f".include {cells}"] + body) + "\n"
+    deck = "\n".join(body)
 
-    got = ngspice.values(ngspice.run(text, FOLDER, "stability"), FIGURES)
-    if got["t_dc_db"] <= 0 or abs(got["t_dc_deg"]) > 10:
-        raise ngspice.SimulationError(f"T at 1 kHz is {got['t_dc_db']:.2f} dB at {got['t_dc_deg']:.1f} deg: "
-                                      "not a negative loop with gain")
-    for name in FIGURES:
-        print(f"{name} = {got[name]:.4f}")
+    for cell, instance, device, net, probe_net, suffix in LOOPS:
+        cells = FOLDER / f"loop_cells{suffix}.spice"
+        cells.write_text(split_gate(Path(NETLIST).read_text(), cell, device, net, probe_net))
+        loop = deck.replace("xdut.xdac.og_mf", f"xdut.{instance}.{probe_net}")
+        loop = loop.replace("xdut.xdac.og", f"xdut.{instance}.{net}")
+        text = "\n".join([title, f".include {HEADER}", f".include {cells}", loop]) + "\n"
+
+        got = ngspice.values(ngspice.run(text, FOLDER, f"stability{suffix}"), FIGURES)
+        if got["t_dc_db"] <= 0 or abs(got["t_dc_deg"]) > 10:
+            raise ngspice.SimulationError(f"{cell} loop: T at 1 kHz is {got['t_dc_db']:.2f} dB at "
+                                          f"{got['t_dc_deg']:.1f} deg: not a negative loop with gain")
+        for name in FIGURES:
+            head, unit = name.rsplit("_", 1)
+            print(f"{head}{suffix}_{unit} = {got[name]:.4f}")
     return 0
 
 

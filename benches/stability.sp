@@ -1,8 +1,6 @@
-* stability: loop gain of the trim DAC's vref loop (OTA, MF, CC) in the whole macro at rest
-* The loop is opened at MF's gate by Middlebrook's double injection: a series voltage and then a
-* shunt current, both at that gate, so the operating point and every load of the loop stay as built.
-* benches/stability.py gives MF's gate its own net (og_mf) in a copy of the cells, and runs this deck.
-* Prints pm_deg and ugf_mhz (where |T| = 1), t_dc_db and t_dc_deg (T at 1 kHz).
+* stability: loop gain of the trim DAC's vref loop by double injection at MF's gate
+* A series voltage, then a shunt current, at the opened gate: the loop keeps its operating point and
+* every load. stability.py moves the gate to its own net in a copy of the cells.
 *-- include
 .include spice/core.spice
 .include spice/diasquare.spice
