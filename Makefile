@@ -74,6 +74,11 @@ build/netlist/core.spice: build/netlist/gm.spice build/netlist/squarer.spice spi
 doc/plots/core_layout.png: build/layout/core.gds layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py
 
+# The bias block's temperature plot (benches/blocks/bias_temp_plot.py)
+doc/blocks/bias_temp.png: benches/blocks/bias_temp_plot.py benches/blocks/bias_probe.sp xschem/bias.sch netlist
+	$(SIM) bias_probe
+	$(PYTHON) benches/blocks/bias_temp_plot.py
+
 # The core extracted by signoff (capacitance only), then its own bench and the macro's corner
 # benches rerun on it at every corner.
 pex: layout netlist
