@@ -1,20 +1,4 @@
-"""trim: the production trim of one corner and mismatch sample, and the figures the specification
-judges on it (a command bench: it runs once for each corner and seed, through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, in $SIGNOFF_DIR).
-
-1. The production trim (the product's search, diasquare.trim) at 27 C and 1.8 V on the corner's
-   process and the sample's mismatch, both inputs at common mode.
-2. At the trim point, with the chosen code: Vout(0, 0) and Vout(+150, +150) (FS); Vout at every code
-   -31..+31 (steps and range); x swept with y = 0 and y swept with x = 0 (feedthrough).
-3. The code held at {1.62, 1.98} V x {-20, 100} C: offset over that condition's own FS.
-
-Writes trim_result.json (the code and the offsets before and after, as production writes them).
-Prints, as the rows name them: offset_before_pct (signed), offset_after_pct, offset_held_pct,
-step_max_pct, step_min_pct, range_use, feedthrough_pct; and code, fs_mv, lsb_pct.
-Each run's log must show the temperature and supply it was meant to run at, and the code-0 output of the
-sweep run must equal the search's first reading (the same mismatch draw in every run);
-anything else exits non-zero.
-"""
+"""Production trim of one corner and mismatch sample, and the figures judged on it."""
 import json
 import os
 import re
@@ -89,6 +73,31 @@ op
 let vfull = v(outp) - v(outn)
 print vfull"""
 
+AB_LINES = """let ab1 = v(xdut.xcore.a1) - v(xdut.xcore.b1)
+let ab2 = v(xdut.xcore.a2) - v(xdut.xcore.b2)
+echo "ab1_{tag} = $&ab1"
+echo "ab2_{tag} = $&ab2"
+"""
+
+
+def slope(points):
+    """Least-squares linear term of (u, value) pairs on a grid symmetric about 0."""
+    return sum(u * v for u, v in points) / sum(u * u for u, _ in points)
+
+
+def transconductor_offsets(got, fs):
+    """Each transconductor's offset e1, e2 referred to its a/b nodes, squarer pair included.
+
+    With Vout = c*((a1 - b1)^2 - (a2 - b2)^2), a1 - b1 = G*(x + y) + e1 and a2 - b2 = G*(x - y) + e2,
+    the x sweep (y = 0) has the linear term 2*c*G*(e1 - e2) and the y sweep 2*c*G*(e1 + e2).
+    c comes from FS = c*(a1 - b1)^2 at full scale, G from a1 - b1 across the x sweep."""
+    gain = slope([(u, got[f"ab1_x{k}"] - got["ab1_rest"]) for k, u in enumerate(GRID)])
+    swing = got["ab1_full"] - got["ab1_rest"]
+    c = fs / swing ** 2
+    difference, total = (slope([(u, got[f"ft_{src}_{k}"] - got["vout"]) for k, u in enumerate(GRID)]) / (2 * c * gain)
+                         for src in ("vx", "vy"))
+    return (total + difference) / 2, (total - difference) / 2
+
 
 def main():
     vdd0, temp0 = TRIM_POINT
@@ -100,17 +109,21 @@ def main():
     code = result.code
 
     # 2. at the trim point: FS, the 63 codes, feedthrough
-    body = [FS_BODY.format(vfs=VFS), "alter vx dc=0", "alter vy dc=0"]
+    body = [FS_BODY.format(vfs=VFS), AB_LINES.format(tag="full"), "alter vx dc=0", "alter vy dc=0",
+            "op", AB_LINES.format(tag="rest")]
     for c in range(-31, 32):
         body += alter_bits(c, vdd0) + ["op", "let vc = v(outp) - v(outn)", f"echo \"{code_name(c)} = $&vc\""]
     body += alter_bits(code, vdd0)
     for src in ("vx", "vy"):
         for k, v in enumerate(GRID):
             body += [f"alter {src} dc={v}", "op", "let vf = v(outp) - v(outn)", f"echo \"ft_{src}_{k} = $&vf\""]
+            if src == "vx":
+                body += [AB_LINES.format(tag=f"x{k}")]
         body += [f"alter {src} dc=0"]
     log = run_at(vdd0, temp0, code, "\n".join(body), "sweep")
     names = ["vout", "vfull"] + [code_name(c) for c in range(-31, 32)]
     names += [f"ft_{s}_{k}" for s in ("vx", "vy") for k in range(len(GRID))]
+    names += [f"ab{cell}_{tag}" for cell in (1, 2) for tag in ["full", "rest"] + [f"x{k}" for k in range(len(GRID))]]
     got = ngspice.values(log, names)
     vcode = {c: got[code_name(c)] for c in range(-31, 32)}
     if abs(vcode[0] - result.offset_before) > 2e-6:
@@ -123,6 +136,7 @@ def main():
     before = vcode[0]
     reach = vcode[0] - vcode[-31] if before > 0 else vcode[31] - vcode[0]
     ft = max(abs(got[f"ft_{s}_{k}"] - got["vout"]) for s in ("vx", "vy") for k in range(len(GRID)))
+    gm_offset = transconductor_offsets(got, fs)
 
     # 3. the code held over supply and temperature
     held = []
@@ -148,8 +162,12 @@ def main():
     print(f"step_max_pct = {max(steps) * pct:.4f}")
     print(f"step_min_pct = {min(steps) * pct:.4f}")
     print(f"lsb_pct = {(vcode[31] - vcode[-31]) / 62 * pct:.4f}")
+    print(f"range_pct = {reach * pct:.4f}")
     print(f"range_use = {abs(before) / reach:.4f}" if reach > 0 else "range_use = inf")
     print(f"feedthrough_pct = {ft * pct:.4f}")
+    for cell in (1, 2):
+        print(f"ab_offset{cell}_mv = {got[f'ab{cell}_rest'] * 1e3:.4f}")
+        print(f"gm_offset{cell}_mv = {gm_offset[cell - 1] * 1e3:.4f}")
     return 0
 
 

@@ -20,46 +20,51 @@ C {devices/iopin.sym} -600 -250 0 0 {name=p6 lab=yn}
 C {devices/iopin.sym} -600 -220 0 0 {name=p7 lab=a}
 C {devices/iopin.sym} -600 -190 0 0 {name=p8 lab=b}
 C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=vbn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -400 0 0 {name=MLA W=110 L=1.4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -400 0 0 {name=MLA W=110 L=1.4 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 -370 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} -220 -400 0 0 {name=l2 lab=a}
 C {devices/lab_pin.sym} -180 -430 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} -180 -400 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MLB W=110 L=1.4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MLB W=110 L=1.4 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l5 lab=b}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=b}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l8 lab=VDD}
 T {MLA, MLB: diode loads, 140 uA each at rest. W/L 79 puts Vsg - Vt near 0.25 V: loads must stay
-square-law over the a - b swing (up to 0.2 V), so not in weak inversion (issue 4, case 1).
+square-law over the a - b swing (up to 0.2 V), so not in weak inversion (second review, case 1).
 154 um2 each: sigma(Vt) 0.88 mV, the largest part of the a/b offset that sets feedthrough [R7].
-gm_p about 1.05 mS against about 1.1 pF on a and b: the a/b pole near 180 MHz at tt [R3];
-for a given matching area the pole goes with the current, so the current was raised, not the area cut.
+gm_p about 1.06 mS against about 1.1 pF on a and b: the a/b pole near 150 MHz at tt through the
+500 Ohm sources [R3]. At a given Vsg - Vt the pole goes as 1/L^2 whatever W, and the area as L^2.
+nf 10: 11 um fingers, the two loads interdigitated.
 pfet_01v8_lvt: pfet_01v8 (Vsg 1.2 V) leaves no room at 1.62 V [R1].} 300 -470 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -200 0 0 {name=MX1 W=47 L=3 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -200 0 0 {name=MX1 W=32 L=2.1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -280 -230 0 0 {name=l9 lab=b}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=l10 lab=xp}
 C {devices/lab_pin.sym} -280 -170 0 0 {name=l11 lab=tx}
 C {devices/lab_pin.sym} -280 -200 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -200 0 0 {name=MX2 W=47 L=3 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -200 0 0 {name=MX2 W=32 L=2.1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -230 0 0 {name=l13 lab=a}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l14 lab=xn}
 C {devices/lab_pin.sym} -80 -170 0 0 {name=l15 lab=tx}
 C {devices/lab_pin.sym} -80 -200 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=MY1 W=47 L=3 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=MY1 W=32 L=2.1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -230 0 0 {name=l17 lab=b}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l18 lab=yp}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l19 lab=ty}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=MY2 W=47 L=3 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=MY2 W=32 L=2.1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l21 lab=a}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l22 lab=yn}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l23 lab=ty}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l24 lab=VSS}
-T {MX1/MX2, MY1/MY2: input pairs, 70 uA per device at rest. W/L 16 gives Vgs - Vt about 0.17 V,
-so +/-150 mV steers each pair to at most 0.6 of its tail (full steering near 0.24 V).
-gm_n about 0.7 mS, G = gm_n/gm_p about 0.66. 141 um2 each: sigma(Vt) 0.46 mV, times G at a/b.
-L = 3 um keeps their drains' capacitance on a/b small for the area.} 400 -250 0 0 0.22 0.22 {}
+T {MX1/MX2, MY1/MY2: input pairs, 70 uA per device at rest. W/L 15 gives Vgs - Vt about 0.17 V,
+so +/-150 mV steers each pair to at most 0.6 of its tail. gm_n about 0.72 mS, G about 0.67.
+67 um2 each, half the first cut's: a pin drives two of them, about 0.75 pF, which puts the pole
+of the 500 Ohm source near 420 MHz [R12]. Cutting further buys little, because the a/b and
+output poles set the bandwidth, and each halving adds to the a/b offset that sets feedthrough
+(sigma(dVt) 0.94 mV a pair, times G at a/b) [R17].
+W/L 15.2 keeps the first cut's G at L = 2.1: its W/L of 15.7 gave 1.5 % more G and a worse grid.
+nf 4: 8 um fingers, the pairs cross-coupled.} 400 -250 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -50 0 0 {name=MTX W=56 L=1 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 -80 0 0 {name=l25 lab=tx}
 C {devices/lab_pin.sym} -220 -50 0 0 {name=l26 lab=vbn}
