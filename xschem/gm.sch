@@ -33,38 +33,38 @@ C {devices/lab_pin.sym} 220 -400 0 0 {name=l8 lab=VDD}
 T {MLA, MLB: diode loads, 140 uA each at rest. W/L 79 puts Vsg - Vt near 0.25 V: loads must stay
 square-law over the a - b swing (up to 0.2 V), so not in weak inversion (second review, case 1).
 154 um2 each: sigma(Vt) 0.88 mV, the largest part of the a/b offset that sets feedthrough [R7].
-gm_p about 1.06 mS against about 1.1 pF on a and b: the a/b pole near 150 MHz at tt through the
+gm_p about 1.06 mS against about 1.1 pF on a and b: the a/b pole near 145 MHz at tt through the
 500 Ohm sources [R3]. At a given Vsg - Vt the pole goes as 1/L^2 whatever W, and the area as L^2.
 nf 10: 11 um fingers, the two loads interdigitated.
 pfet_01v8_lvt: pfet_01v8 (Vsg 1.2 V) leaves no room at 1.62 V [R1].} 300 -470 0 0 0.22 0.22 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -200 0 0 {name=MX1 W=32 L=2.1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -200 0 0 {name=MX1 W=36 L=2.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -280 -230 0 0 {name=l9 lab=b}
 C {devices/lab_pin.sym} -320 -200 0 0 {name=l10 lab=xp}
 C {devices/lab_pin.sym} -280 -170 0 0 {name=l11 lab=tx}
 C {devices/lab_pin.sym} -280 -200 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -200 0 0 {name=MX2 W=32 L=2.1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -200 0 0 {name=MX2 W=36 L=2.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -230 0 0 {name=l13 lab=a}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l14 lab=xn}
 C {devices/lab_pin.sym} -80 -170 0 0 {name=l15 lab=tx}
 C {devices/lab_pin.sym} -80 -200 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=MY1 W=32 L=2.1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=MY1 W=36 L=2.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -230 0 0 {name=l17 lab=b}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l18 lab=yp}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l19 lab=ty}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=MY2 W=32 L=2.1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=MY2 W=36 L=2.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l21 lab=a}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l22 lab=yn}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l23 lab=ty}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l24 lab=VSS}
-T {MX1/MX2, MY1/MY2: input pairs, 70 uA per device at rest. W/L 15 gives Vgs - Vt about 0.17 V,
+T {MX1/MX2, MY1/MY2: input pairs, 70 uA per device at rest. W/L 15.3 gives Vgs - Vt about 0.17 V,
 so +/-150 mV steers each pair to at most 0.6 of its tail. gm_n about 0.72 mS, G about 0.67.
-67 um2 each, half the first cut's: a pin drives two of them, about 0.75 pF, which puts the pole
-of the 500 Ohm source near 420 MHz [R12]. Cutting further buys little, because the a/b and
-output poles set the bandwidth, and each halving adds to the a/b offset that sets feedthrough
-(sigma(dVt) 0.94 mV a pair, times G at a/b) [R17].
-W/L 15.2 keeps the first cut's G at L = 2.1: its W/L of 15.7 gave 1.5 % more G and a worse grid.
-nf 4: 8 um fingers, the pairs cross-coupled.} 400 -250 0 0 0.22 0.22 {}
+85 um2 each, 0.6 of the first cut's: a pin drives two of them, 0.93 to 0.97 pF, which puts the
+pole of the 500 Ohm source near 330 MHz [R12]. No smaller: RL sets the rest of the bandwidth, and
+the pairs' share of the a/b offset that sets feedthrough grows as they shrink (sigma(dVt) 0.84 mV
+a pair, times G at a/b): over 100 seeds the feedthrough read 3.70 % FS at 67 um2, 3.59 here [R17].
+That W/L keeps the first cut's G at L = 2.35: at a shorter L the same W/L gives more G and a
+worse grid. nf 4: 9 um fingers, the pairs cross-coupled.} 400 -250 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -50 0 0 {name=MTX W=56 L=1 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 -80 0 0 {name=l25 lab=tx}
 C {devices/lab_pin.sym} -220 -50 0 0 {name=l26 lab=vbn}
@@ -77,4 +77,4 @@ C {devices/lab_pin.sym} 220 -20 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 220 -50 0 0 {name=l32 lab=VSS}
 T {MTX, MTY: pair tails, 140 uA each: seven times the bias block's W=8 L=1 unit at 20 uA on vbn.
 Vov about 0.13 V against about 0.22 V of Vds at the pair sources (input common mode 0.9 V).
-No cascode: no room at 1.62 V [R11].} 300 -60 0 0 0.22 0.22 {}
+No cascode: no room at 1.62 V [R11]. nf 7: one 8 um finger for each unit.} 300 -60 0 0 0.22 0.22 {}
