@@ -65,10 +65,9 @@ build/layout/core.gds: layout/core.tcl
 	$(MAGIC) $< </dev/null >build/layout/magic.log 2>&1 || true
 	@grep '^core: ' build/layout/magic.log || { grep -i error build/layout/magic.log; rm -f $@; exit 1; }
 
-# The core's schematic for LVS: the gm and squarer leaves and the core's wiring, less its wire-load
-# estimates (the capacitors named cw), which the extraction replaces.
+# The core's schematic: the gm and squarer leaves and the core's wiring
 build/netlist/core.spice: build/netlist/gm.spice build/netlist/squarer.spice spice/core.spice
-	{ cat build/netlist/gm.spice build/netlist/squarer.spice; grep -v '^cw' spice/core.spice; } >$@
+	cat $^ >$@
 
 # The layout picture (klayout's Python module, as PYTHON_EXE has it)
 doc/plots/core_layout.png: build/layout/core.gds layout/plot_core.py

@@ -2,8 +2,8 @@
 
 # Device sizes as in the schematics: total width and length in um, fingers
 array set size {
-    pair   {W 47   L 3   nf 2}
-    load   {W 110  L 1.4 nf 4}
+    pair   {W 36   L 2.35 nf 4}
+    load   {W 110  L 1.4 nf 12}
     gmtail {W 56   L 1   nf 7}
     unit   {W 24   L 3   nf 2}
     sqtail {W 48   L 3   nf 4}

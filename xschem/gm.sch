@@ -20,12 +20,12 @@ C {devices/iopin.sym} -600 -250 0 0 {name=p6 lab=yn}
 C {devices/iopin.sym} -600 -220 0 0 {name=p7 lab=a}
 C {devices/iopin.sym} -600 -190 0 0 {name=p8 lab=b}
 C {devices/iopin.sym} -600 -160 0 0 {name=p9 lab=vbn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -400 0 0 {name=MLA W=110 L=1.4 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -400 0 0 {name=MLA W=110 L=1.4 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 -370 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} -220 -400 0 0 {name=l2 lab=a}
 C {devices/lab_pin.sym} -180 -430 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} -180 -400 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MLB W=110 L=1.4 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MLB W=110 L=1.4 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l5 lab=b}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=b}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l7 lab=VDD}
@@ -35,7 +35,7 @@ square-law over the a - b swing (up to 0.2 V), so not in weak inversion (second 
 154 um2 each: sigma(Vt) 0.88 mV, the largest part of the a/b offset that sets feedthrough [R7].
 gm_p about 1.06 mS against about 1.1 pF on a and b: the a/b pole near 145 MHz at tt through the
 500 Ohm sources [R3]. At a given Vsg - Vt the pole goes as 1/L^2 whatever W, and the area as L^2.
-nf 10: 11 um fingers, the two loads interdigitated.
+nf 12: 9.2 um fingers beside the 9 um pair fingers, interdigitated in two-finger units A B B A.
 pfet_01v8_lvt: pfet_01v8 (Vsg 1.2 V) leaves no room at 1.62 V [R1].} 300 -470 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -200 0 0 {name=MX1 W=36 L=2.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -280 -230 0 0 {name=l9 lab=b}

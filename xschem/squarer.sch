@@ -64,6 +64,6 @@ diode nodes by 1/R = 0.05 mS against gm_p 0.9 mS. Area: a mismatch dR/R moves cm
 a term linear in v (feedthrough) of 1.5*dR/R of FS at full scale; 508 um2 holds it near 0.2 % FS.
 CCM: 4.2 pF (cap_mim_m3_1, 2 x 32 x 32 um, over the devices when drawn). Without it M3's 0.7 pF of
 gate capacitance ties cm to s above the tap's pole, M3's current stops moving and the product
-response falls to a notch near 30 MHz (docs/failures.md). With it cm is held still above
+response falls to a notch near 30 MHz (design failures, the first entry). With it cm is held still above
 1/(2*pi*10k*4.2p) = 4 MHz, and the product gains the common-mode term of the diode loads: a step of
 about +3.5 dB, high-pass, which does not bias the correlator's mean [R4].} 100 -100 0 0 0.22 0.22 {}

@@ -49,102 +49,102 @@ Both are open items until the blocks that own them are resized; `make crossings`
 
 ## Results
 
-Written by `make crossings` (benches/crossings.py); every figure is schematic. "no row" marks a figure that no row judges.
+Written by `make crossings` (benches/crossings.py). The core is its extracted layout and the other blocks are schematic. "no row" marks a figure that no row judges.
 
 | crossing | bench | figure | result | met | command |
 |---|---|---|---|---|---|
-| ss_cold_rclow | dc | nonlin_pct | 3.4751 | nonlinearity: missed on the schematic | `signoff sim build/crossings/crossings.toml dc --corner ss_cold_rclow -j 1` |
-| ss_cold_rclow | dc | fs_mv | 44.053 | no row | `signoff sim build/crossings/crossings.toml dc --corner ss_cold_rclow -j 1` |
+| ss_cold_rclow | dc | nonlin_pct | 1.8749 | nonlinearity: met on the schematic | `signoff sim build/crossings/crossings.toml dc --corner ss_cold_rclow -j 1` |
+| ss_cold_rclow | dc | fs_mv | 34.783 | no row | `signoff sim build/crossings/crossings.toml dc --corner ss_cold_rclow -j 1` |
 | ss_cold_rclow | headroom | vds_margin_mv | 70 | headroom: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner ss_cold_rclow -j 1` |
-| ss_cold_rclow | headroom | load_steer_pct | 70.9 | load_swing: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner ss_cold_rclow -j 1` |
-| ss_cold_rclow | ac | bw_mhz | 117.66 | bandwidth: met on the schematic | `signoff sim build/crossings/crossings.toml ac --corner ss_cold_rclow -j 1` |
-| ss_cold_rclow | ac | ab_pole_mhz | 133.48 | no row | `signoff sim build/crossings/crossings.toml ac --corner ss_cold_rclow -j 1` |
-| ss_cold_rclow | stability | pm_deg | 62.001 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ss_cold_rclow -j 1` |
-| ss_cold_rclow | stability | ugf_mhz | 2.4842 | no row | `signoff sim build/crossings/crossings.toml stability --corner ss_cold_rclow -j 1` |
-| ss_cold_rclow | startup | startup_vout_err_mv | 1.0845e-05 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ss_cold_rclow -j 1` |
-| ss_cold_rclow | power | power_mw | 1.3183 | no row | `signoff sim build/crossings/crossings.toml power --corner ss_cold_rclow -j 1` |
-| ss_cold_rclow | bias_probe | vov0 | 0.10533 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ss_cold_rclow -j 1` |
-| ss_cold_rclow | bias_probe | it | 7.9074e-05 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ss_cold_rclow -j 1` |
+| ss_cold_rclow | headroom | load_steer_pct | 71.2 | load_swing: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner ss_cold_rclow -j 1` |
+| ss_cold_rclow | ac | bw_mhz | 125.23 | bandwidth: met on the schematic | `signoff sim build/crossings/crossings.toml ac --corner ss_cold_rclow -j 1` |
+| ss_cold_rclow | ac | ab_pole_mhz | 149.72 | no row | `signoff sim build/crossings/crossings.toml ac --corner ss_cold_rclow -j 1` |
+| ss_cold_rclow | stability | pm_deg | 62.042 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ss_cold_rclow -j 1` |
+| ss_cold_rclow | stability | ugf_mhz | 2.4947 | no row | `signoff sim build/crossings/crossings.toml stability --corner ss_cold_rclow -j 1` |
+| ss_cold_rclow | startup | startup_vout_err_mv | 7.8825e-06 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ss_cold_rclow -j 1` |
+| ss_cold_rclow | power | power_mw | 1.43 | no row | `signoff sim build/crossings/crossings.toml power --corner ss_cold_rclow -j 1` |
+| ss_cold_rclow | bias_probe | vov0 | 0.14115 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ss_cold_rclow -j 1` |
+| ss_cold_rclow | bias_probe | it | 0.00012613 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ss_cold_rclow -j 1` |
 | ss_cold_rclow | bias_probe | itail | 0.00012497 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ss_cold_rclow -j 1` |
 | ss_cold_rclow | dac_probe | lsb_pct_fs | 0.35363 | no row | `signoff sim build/crossings/crossings.toml dac_probe --corner ss_cold_rclow -j 1` |
 | ss_cold_rclow | dac_probe | step_max_pct_fs | 0.35371 | no row | `signoff sim build/crossings/crossings.toml dac_probe --corner ss_cold_rclow -j 1` |
 | ss_cold_rclow | dac_probe | step_min_na | 77.25 | crossing_dac_monotonic: met on the schematic | `signoff sim build/crossings/crossings.toml dac_probe --corner ss_cold_rclow -j 1` |
-| ff_hot_low | dc | nonlin_pct | 1.3813 | nonlinearity: met on the schematic | `signoff sim build/crossings/crossings.toml dc --corner ff_hot_low -j 1` |
-| ff_hot_low | dc | fs_mv | 36.851 | no row | `signoff sim build/crossings/crossings.toml dc --corner ff_hot_low -j 1` |
+| ff_hot_low | dc | nonlin_pct | 2.1152 | nonlinearity: met on the schematic | `signoff sim build/crossings/crossings.toml dc --corner ff_hot_low -j 1` |
+| ff_hot_low | dc | fs_mv | 26.337 | no row | `signoff sim build/crossings/crossings.toml dc --corner ff_hot_low -j 1` |
 | ff_hot_low | headroom | vds_margin_mv | 101.1 | headroom: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner ff_hot_low -j 1` |
-| ff_hot_low | headroom | load_steer_pct | 57.3 | load_swing: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner ff_hot_low -j 1` |
-| ff_hot_low | ac | bw_mhz | 95.009 | bandwidth: missed on the schematic | `signoff sim build/crossings/crossings.toml ac --corner ff_hot_low -j 1` |
-| ff_hot_low | ac | ab_pole_mhz | 115.98 | no row | `signoff sim build/crossings/crossings.toml ac --corner ff_hot_low -j 1` |
-| ff_hot_low | stability | pm_deg | 60.868 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ff_hot_low -j 1` |
-| ff_hot_low | stability | ugf_mhz | 1.569 | no row | `signoff sim build/crossings/crossings.toml stability --corner ff_hot_low -j 1` |
-| ff_hot_low | startup | startup_vout_err_mv | 6e-11 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ff_hot_low -j 1` |
-| ff_hot_low | power | power_mw | 1.3302 | no row | `signoff sim build/crossings/crossings.toml power --corner ff_hot_low -j 1` |
-| ff_hot_low | bias_probe | vov0 | 0.15577 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ff_hot_low -j 1` |
-| ff_hot_low | bias_probe | it | 7.9066e-05 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ff_hot_low -j 1` |
+| ff_hot_low | headroom | load_steer_pct | 57.5 | load_swing: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner ff_hot_low -j 1` |
+| ff_hot_low | ac | bw_mhz | 104.14 | bandwidth: met on the schematic | `signoff sim build/crossings/crossings.toml ac --corner ff_hot_low -j 1` |
+| ff_hot_low | ac | ab_pole_mhz | 123.7 | no row | `signoff sim build/crossings/crossings.toml ac --corner ff_hot_low -j 1` |
+| ff_hot_low | stability | pm_deg | 60.87 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ff_hot_low -j 1` |
+| ff_hot_low | stability | ugf_mhz | 1.5693 | no row | `signoff sim build/crossings/crossings.toml stability --corner ff_hot_low -j 1` |
+| ff_hot_low | startup | startup_vout_err_mv | 3.1378e-06 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ff_hot_low -j 1` |
+| ff_hot_low | power | power_mw | 1.2788 | no row | `signoff sim build/crossings/crossings.toml power --corner ff_hot_low -j 1` |
+| ff_hot_low | bias_probe | vov0 | 0.13736 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ff_hot_low -j 1` |
+| ff_hot_low | bias_probe | it | 6.3822e-05 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ff_hot_low -j 1` |
 | ff_hot_low | bias_probe | itail | 0.0001203 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ff_hot_low -j 1` |
 | ff_hot_low | dac_probe | lsb_pct_fs | 0.34246 | no row | `signoff sim build/crossings/crossings.toml dac_probe --corner ff_hot_low -j 1` |
 | ff_hot_low | dac_probe | step_max_pct_fs | 0.34289 | no row | `signoff sim build/crossings/crossings.toml dac_probe --corner ff_hot_low -j 1` |
 | ff_hot_low | dac_probe | step_min_na | 44.177 | crossing_dac_monotonic: met on the schematic | `signoff sim build/crossings/crossings.toml dac_probe --corner ff_hot_low -j 1` |
-| ff_cold_high | dc | nonlin_pct | 2.9407 | nonlinearity: met on the schematic | `signoff sim build/crossings/crossings.toml dc --corner ff_cold_high -j 1` |
-| ff_cold_high | dc | fs_mv | 67.242 | no row | `signoff sim build/crossings/crossings.toml dc --corner ff_cold_high -j 1` |
+| ff_cold_high | dc | nonlin_pct | 2.5702 | nonlinearity: met on the schematic | `signoff sim build/crossings/crossings.toml dc --corner ff_cold_high -j 1` |
+| ff_cold_high | dc | fs_mv | 50.53 | no row | `signoff sim build/crossings/crossings.toml dc --corner ff_cold_high -j 1` |
 | ff_cold_high | headroom | vds_margin_mv | 124.1 | headroom: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner ff_cold_high -j 1` |
-| ff_cold_high | headroom | load_steer_pct | 71.9 | load_swing: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner ff_cold_high -j 1` |
-| ff_cold_high | ac | bw_mhz | 103.22 | bandwidth: met on the schematic | `signoff sim build/crossings/crossings.toml ac --corner ff_cold_high -j 1` |
-| ff_cold_high | ac | ab_pole_mhz | 124.49 | no row | `signoff sim build/crossings/crossings.toml ac --corner ff_cold_high -j 1` |
-| ff_cold_high | stability | pm_deg | 59.965 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ff_cold_high -j 1` |
-| ff_cold_high | stability | ugf_mhz | 2.2444 | no row | `signoff sim build/crossings/crossings.toml stability --corner ff_cold_high -j 1` |
-| ff_cold_high | startup | startup_vout_err_mv | 7.1921e-06 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ff_cold_high -j 1` |
-| ff_cold_high | power | power_mw | 1.7543 | no row | `signoff sim build/crossings/crossings.toml power --corner ff_cold_high -j 1` |
-| ff_cold_high | bias_probe | vov0 | 0.12635 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ff_cold_high -j 1` |
-| ff_cold_high | bias_probe | it | 0.00010609 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ff_cold_high -j 1` |
+| ff_cold_high | headroom | load_steer_pct | 72.3 | load_swing: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner ff_cold_high -j 1` |
+| ff_cold_high | ac | bw_mhz | 114.84 | bandwidth: met on the schematic | `signoff sim build/crossings/crossings.toml ac --corner ff_cold_high -j 1` |
+| ff_cold_high | ac | ab_pole_mhz | 138.5 | no row | `signoff sim build/crossings/crossings.toml ac --corner ff_cold_high -j 1` |
+| ff_cold_high | stability | pm_deg | 59.956 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ff_cold_high -j 1` |
+| ff_cold_high | stability | ugf_mhz | 2.2439 | no row | `signoff sim build/crossings/crossings.toml stability --corner ff_cold_high -j 1` |
+| ff_cold_high | startup | startup_vout_err_mv | 5.3515e-06 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ff_cold_high -j 1` |
+| ff_cold_high | power | power_mw | 1.8223 | no row | `signoff sim build/crossings/crossings.toml power --corner ff_cold_high -j 1` |
+| ff_cold_high | bias_probe | vov0 | 0.13515 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ff_cold_high -j 1` |
+| ff_cold_high | bias_probe | it | 0.00011862 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ff_cold_high -j 1` |
 | ff_cold_high | bias_probe | itail | 0.00012131 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ff_cold_high -j 1` |
 | ff_cold_high | dac_probe | lsb_pct_fs | 0.3337 | no row | `signoff sim build/crossings/crossings.toml dac_probe --corner ff_cold_high -j 1` |
 | ff_cold_high | dac_probe | step_max_pct_fs | 0.33381 | no row | `signoff sim build/crossings/crossings.toml dac_probe --corner ff_cold_high -j 1` |
 | ff_cold_high | dac_probe | step_min_na | 74.101 | crossing_dac_monotonic: met on the schematic | `signoff sim build/crossings/crossings.toml dac_probe --corner ff_cold_high -j 1` |
-| ss_hot_rclow | dc | nonlin_pct | 1.8161 | nonlinearity: met on the schematic | `signoff sim build/crossings/crossings.toml dc --corner ss_hot_rclow -j 1` |
-| ss_hot_rclow | dc | fs_mv | 25.324 | no row | `signoff sim build/crossings/crossings.toml dc --corner ss_hot_rclow -j 1` |
+| ss_hot_rclow | dc | nonlin_pct | 1.48 | nonlinearity: met on the schematic | `signoff sim build/crossings/crossings.toml dc --corner ss_hot_rclow -j 1` |
+| ss_hot_rclow | dc | fs_mv | 18.787 | no row | `signoff sim build/crossings/crossings.toml dc --corner ss_hot_rclow -j 1` |
 | ss_hot_rclow | headroom | vds_margin_mv | 67.6 | headroom: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner ss_hot_rclow -j 1` |
-| ss_hot_rclow | headroom | load_steer_pct | 56.2 | load_swing: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner ss_hot_rclow -j 1` |
-| ss_hot_rclow | ac | bw_mhz | 108.05 | bandwidth: met on the schematic | `signoff sim build/crossings/crossings.toml ac --corner ss_hot_rclow -j 1` |
-| ss_hot_rclow | ac | ab_pole_mhz | 124.65 | no row | `signoff sim build/crossings/crossings.toml ac --corner ss_hot_rclow -j 1` |
-| ss_hot_rclow | stability | pm_deg | 60.655 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ss_hot_rclow -j 1` |
-| ss_hot_rclow | stability | ugf_mhz | 1.8515 | no row | `signoff sim build/crossings/crossings.toml stability --corner ss_hot_rclow -j 1` |
-| ss_hot_rclow | startup | startup_vout_err_mv | 7.4205e-06 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ss_hot_rclow -j 1` |
-| ss_hot_rclow | power | power_mw | 1.2689 | no row | `signoff sim build/crossings/crossings.toml power --corner ss_hot_rclow -j 1` |
-| ss_hot_rclow | bias_probe | vov0 | 0.13514 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ss_hot_rclow -j 1` |
-| ss_hot_rclow | bias_probe | it | 6.1267e-05 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ss_hot_rclow -j 1` |
+| ss_hot_rclow | headroom | load_steer_pct | 56.4 | load_swing: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner ss_hot_rclow -j 1` |
+| ss_hot_rclow | ac | bw_mhz | 115.28 | bandwidth: met on the schematic | `signoff sim build/crossings/crossings.toml ac --corner ss_hot_rclow -j 1` |
+| ss_hot_rclow | ac | ab_pole_mhz | 133.01 | no row | `signoff sim build/crossings/crossings.toml ac --corner ss_hot_rclow -j 1` |
+| ss_hot_rclow | stability | pm_deg | 60.649 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ss_hot_rclow -j 1` |
+| ss_hot_rclow | stability | ugf_mhz | 1.851 | no row | `signoff sim build/crossings/crossings.toml stability --corner ss_hot_rclow -j 1` |
+| ss_hot_rclow | startup | startup_vout_err_mv | 5.6212e-06 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ss_hot_rclow -j 1` |
+| ss_hot_rclow | power | power_mw | 1.2924 | no row | `signoff sim build/crossings/crossings.toml power --corner ss_hot_rclow -j 1` |
+| ss_hot_rclow | bias_probe | vov0 | 0.14446 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ss_hot_rclow -j 1` |
+| ss_hot_rclow | bias_probe | it | 6.8241e-05 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ss_hot_rclow -j 1` |
 | ss_hot_rclow | bias_probe | itail | 0.00012388 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ss_hot_rclow -j 1` |
 | ss_hot_rclow | dac_probe | lsb_pct_fs | 0.36402 | no row | `signoff sim build/crossings/crossings.toml dac_probe --corner ss_hot_rclow -j 1` |
 | ss_hot_rclow | dac_probe | step_max_pct_fs | 0.36446 | no row | `signoff sim build/crossings/crossings.toml dac_probe --corner ss_hot_rclow -j 1` |
 | ss_hot_rclow | dac_probe | step_min_na | 45.947 | crossing_dac_monotonic: met on the schematic | `signoff sim build/crossings/crossings.toml dac_probe --corner ss_hot_rclow -j 1` |
-| tt_low | dc | nonlin_pct | 1.8678 | nonlinearity: met on the schematic | `signoff sim build/crossings/crossings.toml dc --corner tt_low -j 1` |
-| tt_low | dc | fs_mv | 46.024 | no row | `signoff sim build/crossings/crossings.toml dc --corner tt_low -j 1` |
-| tt_low | headroom | vds_margin_mv | 109.7 | headroom: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner tt_low -j 1` |
-| tt_low | headroom | load_steer_pct | 65 | load_swing: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner tt_low -j 1` |
-| tt_low | ac | bw_mhz | 102.3 | bandwidth: met on the schematic | `signoff sim build/crossings/crossings.toml ac --corner tt_low -j 1` |
-| tt_low | ac | ab_pole_mhz | 124.22 | no row | `signoff sim build/crossings/crossings.toml ac --corner tt_low -j 1` |
-| tt_low | stability | pm_deg | 60.806 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner tt_low -j 1` |
-| tt_low | stability | ugf_mhz | 1.9098 | no row | `signoff sim build/crossings/crossings.toml stability --corner tt_low -j 1` |
-| tt_low | startup | startup_vout_err_mv | 1.3044e-05 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner tt_low -j 1` |
-| tt_low | power | power_mw | 1.3606 | no row | `signoff sim build/crossings/crossings.toml power --corner tt_low -j 1` |
-| tt_low | bias_probe | vov0 | 0.1335 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner tt_low -j 1` |
-| tt_low | bias_probe | it | 8.8867e-05 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner tt_low -j 1` |
+| tt_low | dc | nonlin_pct | 1.7219 | nonlinearity: met on the schematic | `signoff sim build/crossings/crossings.toml dc --corner tt_low -j 1` |
+| tt_low | dc | fs_mv | 34.109 | no row | `signoff sim build/crossings/crossings.toml dc --corner tt_low -j 1` |
+| tt_low | headroom | vds_margin_mv | 104.8 | headroom: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner tt_low -j 1` |
+| tt_low | headroom | load_steer_pct | 65.3 | load_swing: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner tt_low -j 1` |
+| tt_low | ac | bw_mhz | 112.67 | bandwidth: met on the schematic | `signoff sim build/crossings/crossings.toml ac --corner tt_low -j 1` |
+| tt_low | ac | ab_pole_mhz | 135.98 | no row | `signoff sim build/crossings/crossings.toml ac --corner tt_low -j 1` |
+| tt_low | stability | pm_deg | 60.797 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner tt_low -j 1` |
+| tt_low | stability | ugf_mhz | 1.9094 | no row | `signoff sim build/crossings/crossings.toml stability --corner tt_low -j 1` |
+| tt_low | startup | startup_vout_err_mv | 1.0277e-05 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner tt_low -j 1` |
+| tt_low | power | power_mw | 1.3803 | no row | `signoff sim build/crossings/crossings.toml power --corner tt_low -j 1` |
+| tt_low | bias_probe | vov0 | 0.13776 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner tt_low -j 1` |
+| tt_low | bias_probe | it | 9.3419e-05 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner tt_low -j 1` |
 | tt_low | bias_probe | itail | 0.00012209 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner tt_low -j 1` |
 | tt_low | dac_probe | lsb_pct_fs | 0.34898 | no row | `signoff sim build/crossings/crossings.toml dac_probe --corner tt_low -j 1` |
 | tt_low | dac_probe | step_max_pct_fs | 0.34909 | no row | `signoff sim build/crossings/crossings.toml dac_probe --corner tt_low -j 1` |
 | tt_low | dac_probe | step_min_na | 59.921 | crossing_dac_monotonic: met on the schematic | `signoff sim build/crossings/crossings.toml dac_probe --corner tt_low -j 1` |
-| tt_high | dc | nonlin_pct | 1.7865 | nonlinearity: met on the schematic | `signoff sim build/crossings/crossings.toml dc --corner tt_high -j 1` |
-| tt_high | dc | fs_mv | 46.397 | no row | `signoff sim build/crossings/crossings.toml dc --corner tt_high -j 1` |
-| tt_high | headroom | vds_margin_mv | 111.4 | headroom: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner tt_high -j 1` |
-| tt_high | headroom | load_steer_pct | 65.1 | load_swing: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner tt_high -j 1` |
-| tt_high | ac | bw_mhz | 102.21 | bandwidth: met on the schematic | `signoff sim build/crossings/crossings.toml ac --corner tt_high -j 1` |
-| tt_high | ac | ab_pole_mhz | 124.6 | no row | `signoff sim build/crossings/crossings.toml ac --corner tt_high -j 1` |
-| tt_high | stability | pm_deg | 60.203 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner tt_high -j 1` |
-| tt_high | stability | ugf_mhz | 2.0396 | no row | `signoff sim build/crossings/crossings.toml stability --corner tt_high -j 1` |
-| tt_high | startup | startup_vout_err_mv | 1.1145e-05 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner tt_high -j 1` |
-| tt_high | power | power_mw | 1.679 | no row | `signoff sim build/crossings/crossings.toml power --corner tt_high -j 1` |
-| tt_high | bias_probe | vov0 | 0.13456 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner tt_high -j 1` |
-| tt_high | bias_probe | it | 9.003e-05 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner tt_high -j 1` |
+| tt_high | dc | nonlin_pct | 1.681 | nonlinearity: met on the schematic | `signoff sim build/crossings/crossings.toml dc --corner tt_high -j 1` |
+| tt_high | dc | fs_mv | 34.385 | no row | `signoff sim build/crossings/crossings.toml dc --corner tt_high -j 1` |
+| tt_high | headroom | vds_margin_mv | 106.9 | headroom: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner tt_high -j 1` |
+| tt_high | headroom | load_steer_pct | 65.5 | load_swing: met on the schematic | `signoff sim build/crossings/crossings.toml headroom --corner tt_high -j 1` |
+| tt_high | ac | bw_mhz | 112.64 | bandwidth: met on the schematic | `signoff sim build/crossings/crossings.toml ac --corner tt_high -j 1` |
+| tt_high | ac | ab_pole_mhz | 136.28 | no row | `signoff sim build/crossings/crossings.toml ac --corner tt_high -j 1` |
+| tt_high | stability | pm_deg | 60.199 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner tt_high -j 1` |
+| tt_high | stability | ugf_mhz | 2.0394 | no row | `signoff sim build/crossings/crossings.toml stability --corner tt_high -j 1` |
+| tt_high | startup | startup_vout_err_mv | 8.3639e-06 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner tt_high -j 1` |
+| tt_high | power | power_mw | 1.7007 | no row | `signoff sim build/crossings/crossings.toml power --corner tt_high -j 1` |
+| tt_high | bias_probe | vov0 | 0.13817 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner tt_high -j 1` |
+| tt_high | bias_probe | it | 9.3881e-05 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner tt_high -j 1` |
 | tt_high | bias_probe | itail | 0.00012209 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner tt_high -j 1` |
 | tt_high | dac_probe | lsb_pct_fs | 0.35222 | no row | `signoff sim build/crossings/crossings.toml dac_probe --corner tt_high -j 1` |
 | tt_high | dac_probe | step_max_pct_fs | 0.35236 | no row | `signoff sim build/crossings/crossings.toml dac_probe --corner tt_high -j 1` |

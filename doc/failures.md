@@ -93,3 +93,173 @@ named beside them.
 - On the way: the amplifier's input pair sat in triode (R1's top 11 mV off at tt, 68 mV at ff_hot)
   because the lvt PMOS Vsg was below MF's Vgs plus the pair's Vdsat: a wider MF, lvt loads and the
   pair's bodies on VDD. Two other vref topologies were rejected on paper for headroom at 1.62 V cold.
+
+## 9. Bandwidth short with the 500 Ohm sources (transconductor and load sizing)
+
+- Seen: 91.7 MHz at ss_hot and 102.2 MHz at tt against the 100 MHz row
+  (`signoff sim signoff/diasquare.toml ac --corner ss_hot`, first-cut sizes).
+- Cause: each input pin carries two pairs of W 47 / L 3. The ac bench reads 1.54 to 1.60 pF a pin
+  over the corners (the estimate had been 2 pF), a pole near 200 MHz with the source, on top of the
+  a/b and output poles.
+- Fix: pairs W 36 / L 2.35 (0.93 to 0.97 pF a pin) and RL 2.79 to 2.03 kOhm (failures 10 and 12).
+  The bandwidth is 106.5 MHz at ss_hot (`signoff sim signoff/diasquare.toml ac`).
+
+## 10. Halving the pairs alone left the bandwidth at 99 MHz (transconductor and load sizing)
+
+- Seen: W 33 / L 2.1 pairs with the first-cut load gave 99.2 MHz at ss_hot. Even with the pin
+  capacitance gone the first cut reached only about 107 MHz (ac bench at ss_hot, rsrc set to
+  1 Ohm in a scratch copy of the deck).
+- Cause: the a/b pole (about 140 MHz at ss_hot through the source) and the output pole (about
+  160 MHz) set the bandwidth. The a/b pole is the loads' own gm over their gate capacitance, which
+  at a fixed Vsg - Vt goes as 1/L^2 whatever W, so it can only be raised by cutting load area,
+  which the feedthrough budget does not allow. Current cannot buy it within the power row.
+- Fix: RL lowered, which costs FS (46 to 34 mV at tt). The offset, trim step and trim range in
+  % FS do not depend on RL.
+
+## 11. The same W/L at a shorter L raised the gain and the grid error (transconductor and load sizing)
+
+- Seen: pairs W 33 / L 2.1 (W/L 15.7, as the first cut) gave a dc grid error of 1.99 % FS at tt
+  and 2.24 % FS at ff_hot, against 1.83 and 2.08 with W 47 / L 3
+  (`signoff sim signoff/diasquare.toml dc`).
+- Cause: at L = 2.1 the same W/L gives about 1.5 % more gm, so G and the swing at a/b rise, and the
+  grid's error grows with the swing.
+- Fix: W/L trimmed to hold the first cut's G (15.2 at L = 2.1, 15.3 at L = 2.35).
+
+## 12. Pairs cut by half put the feedthrough population near 3.7 % FS (transconductor and load sizing)
+
+- Seen: with W 32 / L 2.1 pairs (0.74 to 0.77 pF a pin, RL 2.14 kOhm) every row was met, and the
+  locked 30-seed feedthrough row read 3.20 % FS, but the 100-seed trim run at tt gave a mean + 3
+  sigma of 3.70 % FS, and the 30-seed windows of those seeds ranged from 3.20 to 4.42 % FS
+  (`signoff sim signoff/diasquare.toml trim --corner tt --samples 100`).
+- Cause: the pairs' share of the a/b offset doubles with half the area, and the statistic is
+  carried by its tail (seed 43: 5.8 mV at a/b, mostly the squarer pair, 4.99 % FS alone). A new
+  draw, such as the extracted core's, would miss 4 % about one time in five.
+- Fix: pairs cut only to the 1.0 pF pin rule (W 36 / L 2.35, 85 um2) and RL lowered from 2.14 to
+  2.03 kOhm for the bandwidth, at 5 % of FS. The same 100 seeds then give 3.59 % FS. The tail
+  stays: with seed 43 (4.87 % FS) the 30-seed windows still run from 3.13 to 4.28 % FS, and even
+  the first cut's pairs leave that seed at 4.66 % FS (scratch copy of the trim bench's sweep).
+
+## 13. The vref loop had too little phase margin (trim DAC vref loop)
+
+- Seen: 43.0 degrees at tt, 38.9 at ff_hot, 44.2 at ss_hot (48.1 ss_cold, 49.3 sf_cold), unity gain
+  at 3.6 to 5.1 MHz, against the 45 degrees of the row vref_loop_stable
+  (`signoff sim signoff/diasquare.toml stability -j 2`, commit 6dbfb6e with the stability bench added).
+  A 2 mV step on vt overshot by 20.6 to 27.8 % (`signoff sim signoff/diasquare.toml vref_step -j 2`).
+- Cause: the OTA's own poles sit near 10 MHz (the load mirror and the tail node, at 2.3 uA a side in
+  L 8 devices), which is only twice the loop's unity gain. CC (10 x 10 um, 0.2 pF) was sized by
+  estimate and is only about a third of the capacitance on og, because MF's gate loads og as well.
+- Fix: CC to 20 x 20 um (0.8 pF). With MF resized (failure 14) the margin is 59.4 (ff_hot) to
+  64.5 degrees (sf_cold) at 1.5 to 2.1 MHz, and 60.0 to 62.0 at the six crossings. The OTA's
+  devices were left alone, because their area sets vref's offset and so the LSB's sigma.
+
+## 14. The OTA's input pair lost its saturation at ff, 1.62 V, 100 C (trim DAC vref loop)
+
+- Seen: MIA with 31.7 mV of Vds - Vdsat at ff, 1.62 V, 100 C, the least of any device held to
+  saturation there; every other one keeps 100 mV (headroom bench, `make crossings` configuration,
+  `signoff sim build/crossings/crossings.toml headroom --corner ff_hot_low`). The loop gain fell to
+  21 dB there (36 dB at tt).
+- Cause: MIA's drain is og = g + Vgs(MF) and its source ot = g + Vsg(MIA), so its margin is
+  Vsg(MIA) - Vgs(MF) - Vdsat(MIA). At low supply the pair's body effect is smallest, and fast and hot
+  lowers the lvt PMOS threshold more than it lowers MF's Vgs.
+- Fix: MF from W 80 / L 1 to W 320 / L 0.5 (8 fingers, the same order of gate area). MF runs in weak
+  inversion, so eight times the W/L lowers its Vgs by n Ut ln 8, about 70 mV at 100 C, without
+  changing its gm or the loop's gain. MIA keeps 104 mV at that crossing and 158 mV or more at the
+  locked corners; og stays 0.45 V or more above MLA's Vdsat.
+
+## 15. Voltage injection alone read the margin 25 degrees high (trim DAC vref loop)
+
+- Seen: while writing the stability bench, the series voltage injection at MF's gate alone gave
+  68.5 degrees at tt where the double injection gave 43.4 (first cut).
+- Cause: voltage injection is only right where the load's impedance is far above the source's.
+  MF is a source follower with about 1 pF on its source, so its gate is a capacitive load with a
+  negative real part at a few MHz, comparable with og's own impedance.
+- Fix: the bench takes both injections and combines them (Middlebrook), which holds for any
+  impedance ratio. Opening the loop at MIA's gate instead gives the same figure within 0.3 degrees.
+
+## 16. The squarers compressed at ss, 1.62 V, -20 C with low passives (bias block)
+
+- Seen: nonlinearity 3.48 % FS against the specification's 3 % at the crossing ss_cold_rclow, and
+  2.94 % at ff_cold_high (`signoff sim build/crossings/crossings.toml dc --corner ss_cold_rclow,ff_cold_high -j 2`,
+  commit 45f4f4f). The probe gave Vov0 = 105 mV there, against 134 to 170 mV at the five corners
+  (`signoff sim build/crossings/crossings.toml bias_probe --corner ss_cold_rclow -j 1`).
+- Cause: vbsq = Vgs(MW) + (Iref/2)*RB with a fixed external Iref, so most of Vov0 went as the
+  res_high_po sheet resistance. The five corners pair ss and sf with high passives, which hid it.
+  RB's temperature coefficient and MW's own overdrive also made Vov0 rise by 25 % from -20 to 100 C.
+- Fix: MW became a Vgs multiplier. Its gate moved to the tap w of RB (W 0.35 / L 93) over a new RX
+  (W 0.35 / L 240), its drain to vbsq, so vbsq = Vgs(MW) * (1 + RB/RX) and Vov0 is a ratio of like
+  resistors times the tail's own Vgs. Vov0 is 134.0 to 148.2 mV at the eleven corners and moves by
+  3 % or less over temperature. Nonlinearity is 1.23 to 2.49 % FS (1.83 at ss_cold_rclow, 2.49 at
+  ff_cold_high). Power at tt rose by 10.8 uA (1.539 mW), because tt's Vov0 rose by 3 %.
+
+## 17. The first ratio left Vov0 low everywhere (bias block)
+
+- Seen: with RB/RX = 80/240, Vov0 was 115 to 130 mV and nonlinearity 2.50 % at tt and 3.54 % at
+  ff_cold_high (`signoff sim build/crossings/crossings.toml dc -j 2`, a working netlist).
+- Cause: the ratio was taken from the first cut's vbsq/w at tt (1.345) and rounded down to 1/3.
+  MW then ran at 8 uA instead of 10, because the string takes 2 uA, which lowered its Vgs as well.
+- Fix: RB/RX from the nonlinearity of the whole multiplier at ff_cold_high, the corner that needs
+  the most Vov0 (about 131 mV for 2.7 %): 93/240 gives 135 mV there and 138 mV at tt.
+
+## 18. The vbsq loop had 53 degrees with C1 to VSS (bias block)
+
+- Seen: the loop that MW closes through the divider had 53.0 (ff_cold_high) to 62.3 degrees with
+  C1 from vbsq to VSS, and 46.6 to 57.6 without C1, by double injection at MW's gate in the whole
+  macro (a working copy of the stability bench with MW's gate on its own net, nine corners).
+- Cause: MW's gate capacitance (about 1 pF) behind RB || RX (68 kOhm) makes a pole at w near
+  2 MHz, close to the loop's unity gain of 2.2 to 2.7 MHz.
+- Fix: C1 moved across RB. RB * C1 is close to RX * Cgs(MW), so the divider is flat in frequency
+  and the loop has one pole: 89.2 to 90.0 degrees at the eleven corners, unity gain 3.2 to 4.9 MHz.
+  A 0.2 uA step into vbsq overshoots by 1.2 % at most (bias_probe, every corner).
+
+## 19. Load fingers 27 µm wide instead of 27.5 µm (drawn core)
+
+- Seen: the script stopped with "cell ... is 2.34 x 27.81, expected 2.34 x 27.665" (`make layout`).
+- Cause: Tcl's `expr` divided the integers W = 110 and nf = 4 to 27. The size check in `place`
+  caught it, and it also showed that the pfet cell carries its n-well, 0.31 µm below and 0.5 µm
+  above the diffusion.
+- Fix: finger width as `double(W) / nf`, and each kind's cell margins written down beside its
+  generator.
+
+## 20. Tap resistors 176 µm long instead of 178 µm (drawn core)
+
+- Seen: LVS "xs1/XRA is res_high_po W=2.85 L=178 in the schematic and W=2.85 L=176 in the layout"
+  (`signoff extract`).
+- Cause: the same integer division, 178 / 4 = 44 µm per segment.
+- Fix: `double(L) / segments`, rounded to the 5 nm grid.
+
+## 21. One MIM top plate of each squarer left floating (drawn core)
+
+- Seen: LVS "cap_mim_m3_1: 4 in the layout, 2 in the schematic", with two unmatched top-plate nets.
+- Cause: a cell placed with Magic's `getcell ... h` (mirrored) lands offset by its own origin, here
+  1.46 µm, so the m4 joint between the two top plates missed one of them and the bottom-plate
+  contact faced the wrong way.
+- Fix: `place` reads the bounding box it got and moves the cell back onto the intended corner.
+
+## 22. Metal4 notches at the MIM joint (drawn core)
+
+- Seen: DRC met4.2, met4.5b (Magic) and m4.5ab (KLayout) at the lower edge of the MIM caps.
+- Cause: the m4 joint and the cm strap were narrower than the gap between the top plates and
+  ended 5 nm short of them, because the MIM centre was off the grid.
+- Fix: the joint fills the gap over the top plates' full height, the strap is as wide as the
+  joint, and the MIM centre is on a 10 nm grid.
+
+## 23. Latch-up distance in the 39 µm rows (drawn core)
+
+- Seen: DRC LU.2 and LU.2.1 (Magic), "N-diff distance to P-tap must be < 15.0um", in the pair rows
+  and the pockets.
+- Cause: taps only at the row ends left the middle fingers about 20 µm from a tap.
+- Fix: a body tap at the centre of the pair and pocket rows, which keeps both rows symmetric.
+
+## 24. The core's bandwidth row is missed on the extracted core (drawn core)
+
+- Seen: core_bandwidth 87.2 MHz at ss_hot and 94.0 to 98.3 MHz at the other corners, against 100
+  (`signoff run signoff/core.toml -j 2`, extracted). The schematic gives 92.6 MHz at ss_hot and
+  103.2 MHz at tt with the same bench.
+- Cause: the row was already missed on the schematic at ss_hot, because of the input pins'
+  capacitance through rsrc (second review, R12). The first draw added about 72 fF to each a/b
+  net: 12 fF of a-to-b coupling from adjacent tracks and trunks, and 14 fF from the MIM's bottom
+  plate, which lay over the gm rows.
+- Fix so far: the a and b tracks are 1 µm apart with a quiet track between them, the trunks are
+  interleaved, and the MIM sits below the pocket, over the squarer tail and tap resistors. That
+  took the a/b nets to about 57 fF and the ss_hot figure from 85.9 to 87.2 MHz. The remaining
+  shortfall waits for the smaller input pairs.
