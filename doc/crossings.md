@@ -24,28 +24,21 @@ low-supply corners in the sign-off, holds at every crossing here.
 
 ## What the crossings found
 
-The vref loop of the trim DAC was mended on the way. At ff_hot_low its OTA input pair (MIA) had
-only 31.7 mV of Vds - Vdsat, and the loop's phase margin was 40 to 44 degrees at every crossing.
-MF's larger W/L lowers og and leaves MIA 104 mV, and a larger CC gives 60 degrees or more at every
-crossing (the trim DAC's block note and its failure notes have the details).
+Three blocks were mended at the crossings, and after the repairs every row holds at all six of them
+with the core extracted (`make crossings` at the commit that follows the core's final draw).
 
-Two rows of the whole multiplier miss at a crossing. Neither moves with the DAC: both figures are the
-same with the first cut's DAC (`signoff sim build/crossings/crossings.toml ac dc --corner
-ff_hot_low,ss_cold_rclow`).
-
-- nonlinearity at ss_cold_rclow: 3.48 % FS against 3 %. The constant-overdrive line sets
-  Vov0 = Vov(MW) + (Iref/2) RB with a fixed external Iref, so Vov0 follows res_high_po. With low
-  passives and cold it falls to 105 mV (bias_probe), against 134 to 170 mV at the locked corners, and
-  the squarers compress. ff_cold_high (nominal passives, Vov0 126 mV) is close at 2.94 %. Raising
-  Vov0 everywhere buys it with squarer current (IT goes as Vov0 squared, about 45 uA for 10 %),
-  which the power row cannot carry. The fix is a bias current that goes as a Vgs over a res_high_po,
-  so that Vov0 becomes a ratio of like resistors, as the DAC's vref is.
-- bandwidth at ff_hot_low: 95.0 MHz against 100 (a/b pole 116 MHz). It does not depend on the
-  supply (94.9 to 95.0 MHz from 1.62 to 1.98 V, `--at vdd=1.8,1.98`), and the locked ff_hot, the
-  same transistors with low passives, gives 103.5 MHz at 1.62 V as at 1.98 V. The passives at
-  their nominal values (the load's RL above all) are the difference, so this case belongs with the transconductor and load sizing now under way.
-
-Both are open items until the blocks that own them are resized; `make crossings` is then run again.
+- Trim DAC vref loop: at ff_hot_low the OTA input pair (MIA) kept only 31.7 mV of Vds - Vdsat, and
+  the loop's phase margin was 40 to 44 degrees at every crossing. MF's larger W/L lowers og and
+  leaves MIA about 100 mV, and a larger CC gives 60 degrees or more everywhere (design failures 13
+  and 14).
+- Bias: nonlinearity was 3.48 % FS at ss_cold_rclow, because the squarers' rest overdrive Vov0 came
+  from the fixed external reference through a res_high_po and fell to 105 mV with low passives. The
+  Vgs multiplier now makes Vov0 a ratio of like resistors, 134 to 148 mV at all eleven corners, and
+  the worst crossing (ff_cold_high) reads 2.57 % FS (design failures 16 to 18). Its loop is a new
+  row, vbsq_loop_stable, with about 90 degrees everywhere.
+- Transconductors and load: bandwidth was 95.0 MHz at ff_hot_low, where the passives are nominal.
+  With the smaller input pairs and RL of 2.03 kOhm it reads 104.1 MHz there (design failures 9
+  and 10). The least bandwidth of all corners and crossings is still the locked ss_hot.
 
 ## Results
 
@@ -61,6 +54,7 @@ Written by `make crossings` (benches/crossings.py). The core is its extracted la
 | ss_cold_rclow | ac | ab_pole_mhz | 149.72 | no row | `signoff sim build/crossings/crossings.toml ac --corner ss_cold_rclow -j 1` |
 | ss_cold_rclow | stability | pm_deg | 62.042 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ss_cold_rclow -j 1` |
 | ss_cold_rclow | stability | ugf_mhz | 2.4947 | no row | `signoff sim build/crossings/crossings.toml stability --corner ss_cold_rclow -j 1` |
+| ss_cold_rclow | stability | pm_vbsq_deg | 89.736 | vbsq_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ss_cold_rclow -j 1` |
 | ss_cold_rclow | startup | startup_vout_err_mv | 7.8825e-06 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ss_cold_rclow -j 1` |
 | ss_cold_rclow | power | power_mw | 1.43 | no row | `signoff sim build/crossings/crossings.toml power --corner ss_cold_rclow -j 1` |
 | ss_cold_rclow | bias_probe | vov0 | 0.14115 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ss_cold_rclow -j 1` |
@@ -77,6 +71,7 @@ Written by `make crossings` (benches/crossings.py). The core is its extracted la
 | ff_hot_low | ac | ab_pole_mhz | 123.7 | no row | `signoff sim build/crossings/crossings.toml ac --corner ff_hot_low -j 1` |
 | ff_hot_low | stability | pm_deg | 60.87 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ff_hot_low -j 1` |
 | ff_hot_low | stability | ugf_mhz | 1.5693 | no row | `signoff sim build/crossings/crossings.toml stability --corner ff_hot_low -j 1` |
+| ff_hot_low | stability | pm_vbsq_deg | 90.065 | vbsq_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ff_hot_low -j 1` |
 | ff_hot_low | startup | startup_vout_err_mv | 3.1378e-06 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ff_hot_low -j 1` |
 | ff_hot_low | power | power_mw | 1.2788 | no row | `signoff sim build/crossings/crossings.toml power --corner ff_hot_low -j 1` |
 | ff_hot_low | bias_probe | vov0 | 0.13736 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ff_hot_low -j 1` |
@@ -93,6 +88,7 @@ Written by `make crossings` (benches/crossings.py). The core is its extracted la
 | ff_cold_high | ac | ab_pole_mhz | 138.5 | no row | `signoff sim build/crossings/crossings.toml ac --corner ff_cold_high -j 1` |
 | ff_cold_high | stability | pm_deg | 59.956 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ff_cold_high -j 1` |
 | ff_cold_high | stability | ugf_mhz | 2.2439 | no row | `signoff sim build/crossings/crossings.toml stability --corner ff_cold_high -j 1` |
+| ff_cold_high | stability | pm_vbsq_deg | 89.717 | vbsq_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ff_cold_high -j 1` |
 | ff_cold_high | startup | startup_vout_err_mv | 5.3515e-06 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ff_cold_high -j 1` |
 | ff_cold_high | power | power_mw | 1.8223 | no row | `signoff sim build/crossings/crossings.toml power --corner ff_cold_high -j 1` |
 | ff_cold_high | bias_probe | vov0 | 0.13515 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ff_cold_high -j 1` |
@@ -109,6 +105,7 @@ Written by `make crossings` (benches/crossings.py). The core is its extracted la
 | ss_hot_rclow | ac | ab_pole_mhz | 133.01 | no row | `signoff sim build/crossings/crossings.toml ac --corner ss_hot_rclow -j 1` |
 | ss_hot_rclow | stability | pm_deg | 60.649 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ss_hot_rclow -j 1` |
 | ss_hot_rclow | stability | ugf_mhz | 1.851 | no row | `signoff sim build/crossings/crossings.toml stability --corner ss_hot_rclow -j 1` |
+| ss_hot_rclow | stability | pm_vbsq_deg | 89.834 | vbsq_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner ss_hot_rclow -j 1` |
 | ss_hot_rclow | startup | startup_vout_err_mv | 5.6212e-06 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner ss_hot_rclow -j 1` |
 | ss_hot_rclow | power | power_mw | 1.2924 | no row | `signoff sim build/crossings/crossings.toml power --corner ss_hot_rclow -j 1` |
 | ss_hot_rclow | bias_probe | vov0 | 0.14446 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner ss_hot_rclow -j 1` |
@@ -125,6 +122,7 @@ Written by `make crossings` (benches/crossings.py). The core is its extracted la
 | tt_low | ac | ab_pole_mhz | 135.98 | no row | `signoff sim build/crossings/crossings.toml ac --corner tt_low -j 1` |
 | tt_low | stability | pm_deg | 60.797 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner tt_low -j 1` |
 | tt_low | stability | ugf_mhz | 1.9094 | no row | `signoff sim build/crossings/crossings.toml stability --corner tt_low -j 1` |
+| tt_low | stability | pm_vbsq_deg | 89.251 | vbsq_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner tt_low -j 1` |
 | tt_low | startup | startup_vout_err_mv | 1.0277e-05 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner tt_low -j 1` |
 | tt_low | power | power_mw | 1.3803 | no row | `signoff sim build/crossings/crossings.toml power --corner tt_low -j 1` |
 | tt_low | bias_probe | vov0 | 0.13776 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner tt_low -j 1` |
@@ -141,6 +139,7 @@ Written by `make crossings` (benches/crossings.py). The core is its extracted la
 | tt_high | ac | ab_pole_mhz | 136.28 | no row | `signoff sim build/crossings/crossings.toml ac --corner tt_high -j 1` |
 | tt_high | stability | pm_deg | 60.199 | vref_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner tt_high -j 1` |
 | tt_high | stability | ugf_mhz | 2.0394 | no row | `signoff sim build/crossings/crossings.toml stability --corner tt_high -j 1` |
+| tt_high | stability | pm_vbsq_deg | 89.951 | vbsq_loop_stable: met on the schematic | `signoff sim build/crossings/crossings.toml stability --corner tt_high -j 1` |
 | tt_high | startup | startup_vout_err_mv | 8.3639e-06 | startup: met on the schematic | `signoff sim build/crossings/crossings.toml startup --corner tt_high -j 1` |
 | tt_high | power | power_mw | 1.7007 | no row | `signoff sim build/crossings/crossings.toml power --corner tt_high -j 1` |
 | tt_high | bias_probe | vov0 | 0.13817 | no row | `signoff sim build/crossings/crossings.toml bias_probe --corner tt_high -j 1` |
