@@ -73,8 +73,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (OSError, ValueError, KeyError, ngspice.SimulationError) as exc:
-        print(f"stability: error: {exc}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command_bench(main, "stability")

@@ -172,8 +172,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (OSError, ValueError, KeyError, ngspice.SimulationError) as exc:
-        print(f"trim: error: {exc}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command_bench(main, "trim")

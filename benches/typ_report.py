@@ -13,7 +13,7 @@ xs, ys, vout = read_grid(runs / "grid.log")
 r = fit(xs, ys, vout)
 power = ngspice.read_log(ROOT / "build/signoff/diasquare.sim.power/spec/power/tt/run.log", ["power_mw"])["power_mw"]
 
-print("Vout (mV) at tt, schematic (run: make typ -> signoff sim dc/power --corner tt)")
+print("Vout (mV) at tt, core extracted, other blocks schematic (run: make typ -> signoff sim dc/power --corner tt)")
 print("  y \\ x  " + "".join(f"{x:8.1f}" for x in GRID_MV))
 for j, y in enumerate(GRID_MV):
     print(f"{y:8.1f} " + "".join(f"{vout[i][j] * 1e3:8.2f}" for i in range(9)))
@@ -29,7 +29,7 @@ for j, y in enumerate(GRID_MV):
     ax.plot(GRID_MV, [vout[i][j] * 1e3 for i in range(9)], marker="o", ms=3, lw=1, label=f"{y:+.1f}")
 ax.set_xlabel("x = xp - xn (mV)")
 ax.set_ylabel("Vout = outp - outn (mV)")
-ax.set_title(f"diasquare at tt, schematic: FS {r.fs * 1e3:.1f} mV, nonlinearity {r.nonlin_pct:.2f} % FS", fontsize=8)
+ax.set_title(f"diasquare at tt, extracted core: FS {r.fs * 1e3:.1f} mV, nonlinearity {r.nonlin_pct:.2f} % FS", fontsize=8)
 ax.grid(alpha=0.3)
 ax.legend(title="y (mV)", fontsize=6, title_fontsize=7, ncol=1, loc="center left", bbox_to_anchor=(1.0, 0.5))
 fig.text(0.01, 0.01, "made by make typ (benches/typ_report.py) from signoff sim dc --corner tt", fontsize=6)

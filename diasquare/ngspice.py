@@ -10,6 +10,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 
@@ -119,3 +120,12 @@ def read_log(path, names):
         return values(text, names)
     except SimulationError as exc:
         raise SimulationError(f"{path}: {exc}")
+
+
+def command_bench(main, name):
+    """Run a command bench's main and exit non-zero, with the reason, when a simulation fails."""
+    try:
+        sys.exit(main())
+    except (OSError, ValueError, KeyError, SimulationError) as exc:
+        print(f"{name}: error: {exc}", file=sys.stderr)
+        sys.exit(1)

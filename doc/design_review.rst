@@ -1,28 +1,166 @@
-Design review cases
-===================
+Design review
+=============
 
-Cases found by reading the plan and the specification, as the project took them up. Each entry
-says what was wrong with the plan, what the circuit does now, and the run that shows it.
+The plan went through two reviews: R1 to R11 before the first cut, and R12 to R19 (with the case
+on the transconductors' swing) after it. Each finding below has its failing case, its severity,
+the fix or the reason for none, the test or run that covers it, and the result now.
 
-Case 1: the transconductors could not carry the planned swing
---------------------------------------------------------------
+Unless a row says otherwise, "CI" is the run of ``.ci/run`` on a clean clone with an empty HOME at
+commit 22c59fc (``signoff run`` on signoff/core.toml and signoff/diasquare.toml, SIGNOFF PASS and
+SIGNOFF OPEN). In that run the core is its extracted layout and the bias, load and trim DAC are
+schematics. "Schematic" figures are from ``signoff sim signoff/diasquare.toml <benches> --schematic``
+at the same circuit. Severity: high (a binding row or the function fails), medium (a margin or a
+check is missing), low (a stretch row or cost only).
 
-The plan put the diode loads in moderate inversion (Vov_p 0.08 V, gm_p 1.8 mS at 100 uA) and asked
-for G = 0.6 at v_max = 90 mV. At x = y = 150 mV the x+y cell must then develop 180 mV across its
-loads, which at gm_p = 1.8 mS takes 324 uA of differential current, while its two tails give 200 uA;
-square-law loads at 0.08 V are fully steered by 113 mV. The case held: the plan's point was not
-feasible.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 6 24 18 22
 
-Now: the loads are square-law devices at Vov_p about 0.25 V (pfet_01v8_lvt W 110 / L 1.4 at
-140 uA, gm_p about 1.05 mS), the tails give 140 uA each and G is about 0.66. The suggested rule
-(gm_p * G * 0.3 V well below the tails) is not met with margin: the full-scale swing of 0.21 V still
-steers about 80 % of the 280 uA that a cell's two tails carry. It works because pairs and loads are
-both square-law: a square-law pair into a square-law diode is linear at any swing short of cut-off,
-and the error of two pairs summing into one diode is the same in both cells and cancels in the
-quarter-square difference to fourth order, so the pairs are not degenerated. Run: ``make typ`` (dc grid at tt: 1.82 % FS, off-diagonal 0.93 % FS, schematic) and the dc
-bench at every corner (``make corners``). The case is kept as the project's row ``load_swing``: at
-the grid's four corners, neither transconductor may steer its loads beyond
-|Ia - Ib| / (Ia + Ib) = 80 % (each load keeps 10 % of its cell's tail current); the headroom bench
-reads 65 % at tt and 72.5 % at sf_cold (``signoff sim signoff/diasquare.toml headroom``,
-schematic). The price is headroom and matching area against bandwidth, recorded in the
-project's pending list.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result now
+   * - R1
+     - Squarer stack with no room at 1.62 V, -20 C: pfet_01v8 loads need 1.2 V of Vsg
+     - high
+     - pfet_01v8_lvt loads, squarer bodies on their own source in deep n-well pockets, squarer tails
+       allowed into triode
+     - headroom bench, project row ``headroom`` (tt, ss_cold, sf_cold)
+     - CI: least Vds - Vdsat 105.9 mV (tt), 70.1 (ss_cold), 57.2 (sf_cold); met. Crossings: 67.6 mV
+       or more
+   * - R2
+     - The skew corner pointed the wrong way (the kit's fs is slow N, fast P)
+     - high
+     - locked corner sf_cold (fast N, slow P)
+     - headroom bench prints the loads' Vsg
+     - CI: load Vsg 913 mV at sf_cold against 862 mV at ss_cold; sf_cold is the tighter corner
+   * - R3
+     - The a/b pole sits near the output pole, so the bandwidth falls under 100 MHz at ss_hot
+     - high
+     - transconductor current 140 uA a tail, RL lowered; the ac bench prints the a/b pole
+     - row ``bandwidth``; ac bench ``ab_pole_mhz``
+     - CI: a/b pole 125.9 (ff_hot) to 150.9 MHz; bandwidth see R12
+   * - R4
+     - The common-mode tap for M3 is either heavy or slow, and the response steps above its pole
+     - medium
+     - 2 x 20 kOhm tap with 4.2 pF MIM on cm; the bandwidth is taken 3 dB below the plateau; the
+       model is to carry the step
+     - ac bench ``peak_db``
+     - CI: step of 2.6 to 4.0 dB; the model's step is not built (pending ``model``)
+   * - R5
+     - Untrimmed offset budget did not add up; range covers too few seeds
+     - high
+     - M1/M2 and RL area raised; LSB near 0.4 % FS
+     - rows ``trim_range``, ``untrimmed_sigma`` (5 corners x 30 seeds)
+     - CI: range use at most 0.74 (sf_cold), met; untrimmed sigma 2.86 to 3.48 % FS, the 2 % stretch
+       row unmet as the plan expected (pending)
+   * - R6
+     - A gain-tracking trim drifts out of offset_held over temperature
+     - high
+     - constant-overdrive squarer tails (now a Vgs multiplier, a ratio of like resistors) and a
+       replica-squarer DAC unit
+     - row ``offset_held``
+     - CI: worst 0.44 % FS against 2; met
+   * - R7
+     - Feedthrough misses with the plan's sizes, and the pairs compress
+     - high
+     - a/b offset budget of 1.75 mV sigma; square-law pairs into square-law loads, not degenerated
+       (second review's case)
+     - row ``feedthrough``; dc bench ``offdiag_pct``
+     - CI: 3.17 % FS (tt, 30 seeds), met; off-diagonal residual 0.88 % FS at tt
+   * - R8
+     - Nonlinearity grows at -20 C
+     - medium
+     - constant-overdrive tails hold v/Vov0 flat in temperature
+     - row ``nonlinearity`` at every corner; crossings
+     - CI: 1.25 to 2.19 % FS; crossings 1.48 to 2.57 % FS (ff_cold_high)
+   * - R9
+     - Noise over its stretch bound
+     - low
+     - stretch row, expected unmet; the noise bench prints each block's part
+     - row ``noise``
+     - CI: 44.7 (ss_cold) to 91.0 nV/rtHz (ss_hot), squarers about 70 % of the output noise power;
+       unmet (pending)
+   * - R10
+     - The trim bench's CPU time was unbudgeted
+     - medium
+     - every deck loads the models through signoff's header
+     - CI's printed time
+     - CI: 805 s for both configurations, faults included
+   * - R11
+     - vbnc had no taker
+     - low
+     - vbnc feeds only the DAC's cascodes
+     - DAC step rows
+     - CI: trim_step 0.44 % FS, trim_monotonic 0.27 % FS; met
+   * - Case 1
+     - The transconductors could not carry the planned swing (loads steered past cut-off)
+     - high
+     - square-law loads at Vov about 0.25 V, 140 uA tails, G about 0.66
+     - project row ``load_swing`` (at most 80 %, every corner)
+     - CI: 72.7 % at sf_cold; crossings 72.3 % at most
+   * - R12
+     - With 500 Ohm in series with each input pin the bandwidth was 91.7 MHz at ss_hot (about 1.6 pF a
+       pin)
+     - high
+     - every bench drives the pins through rsrc; pairs W 36 / L 2.35 (0.6 of the first cut's area,
+       0.92 to 1.00 pF a pin); RL 2.72 to 2.03 kOhm; the core drawn and extracted
+     - rows ``bandwidth`` and ``core_bandwidth``; ac bench ``cin_ff``
+     - CI: 101.5 MHz at ss_hot, 110.3 to 115.3 elsewhere (extracted core), 109.9 MHz at ss_hot on the
+       schematic; pin capacitance 964 to 1002 fF extracted; crossings 104.1 MHz or more. Met with
+       1.5 % to spare at ss_hot
+   * - R13
+     - No loop's stability was shown; start-up and the main function were not locked
+     - high
+     - stability bench by double injection; DAC's CC 0.8 pF and a wider MF; the new bias loop has its
+       own row
+     - rows ``vref_loop_stable``, ``vbsq_loop_stable``, ``startup``, ``typical_multiplies``
+     - CI: vref loop 59.4 to 64.5 degrees, bias loop 89.3 to 90.1 degrees, start-up within 1.1e-5 mV,
+       grid error 1.70 % FS at tt; met. A 2 mV step on vt agreed with the loop margin within 2 degrees
+       (vref_step bench, before the fix)
+   * - R14
+     - Only product-code faults were planted
+     - medium
+     - circuit fault ``bias_mw_gate_on_drain`` (MW's gate left on its drain) and layout fault
+       ``layout_y_unswapped``; the model's circuit fault and the logic fault come with those parts
+     - the faults check of both configurations
+     - CI: 6 of 6 and 1 of 1 caught (nonlinearity 9 to 15 % FS under the circuit fault); the two
+       unbuilt faults are pending
+   * - R15
+     - The trim range covers about 3 sigma, not 4
+     - medium
+     - load-resistor area doubled (551 um2 each); the trim bench prints ``range_pct``; a tighter step
+       spread over the corners was not built
+     - ``benches/trim_coverage.py`` on the trim runs
+     - CI (30 seeds a corner): range over sigma 3.43 (sf_cold) to 3.58, 0.04 to 0.07 % outside. 100 seeds
+       at tt, schematic, two seed sets: 2.99 and 3.57 sigma (0.29 and 0.04 % outside). Short of 4
+       sigma; the step spread (0.32 % FS at ff_hot, 0.40 at ss) is the remaining route
+   * - R16
+     - The plan interleaved the two squarers, whose bodies are their own sources
+     - high
+     - each squarer common-centroid in its own deep n-well pocket, the pockets mirrored
+     - DRC and LVS of the core; every row on the extracted core
+     - CI: DRC 0, LVS match, core 21 276 um2
+   * - R17
+     - Feedthrough was budgeted on a lucky 30-seed draw
+     - medium
+     - pairs cut only to the 1.0 pF pin rule, RL lowered for the bandwidth instead
+     - row ``feedthrough``; 100 seeds at tt outside CI
+     - 100 seeds at tt, schematic: mean + 3 sigma 3.33 % FS (seed set 1) and 3.40 % FS (set 2); CI
+       3.17 % FS on 30 seeds. Untrimmed sigma of the same populations 3.69 and 3.11 % FS
+   * - R18
+     - Schematic trim rows might not protect the extracted offset rows
+     - none
+     - none needed: every figure of a sample comes from one trim run on one netlist
+     - the trim bench
+     - examined, not a fault
+   * - R19
+     - The plan's power split did not add up
+     - low
+     - the power bench prints each block's share, summed where its current leaves for VSS, and fails
+       if the shares miss the total by 0.5 %
+     - row ``power``
+     - CI: 1.541 mW at tt; bias 52.7 uA, each transconductor 280.1, each squarer 95.3, DAC 52.4, sum
+       856.0 uA

@@ -250,7 +250,7 @@ named beside them.
 - Cause: taps only at the row ends left the middle fingers about 20 µm from a tap.
 - Fix: a body tap at the centre of the pair and pocket rows, which keeps both rows symmetric.
 
-## 24. The core's bandwidth row is missed on the extracted core (drawn core)
+## 24. The core's bandwidth row was missed on the extracted core (drawn core)
 
 - Seen: core_bandwidth 87.2 MHz at ss_hot and 94.0 to 98.3 MHz at the other corners, against 100
   (`signoff run signoff/core.toml -j 2`, extracted). The schematic gives 92.6 MHz at ss_hot and
@@ -261,5 +261,6 @@ named beside them.
   plate, which lay over the gm rows.
 - Fix so far: the a and b tracks are 1 µm apart with a quiet track between them, the trunks are
   interleaved, and the MIM sits below the pocket, over the squarer tail and tap resistors. That
-  took the a/b nets to about 57 fF and the ss_hot figure from 85.9 to 87.2 MHz. The remaining
-  shortfall waits for the smaller input pairs.
+  took the a/b nets to about 57 fF and the ss_hot figure from 85.9 to 87.2 MHz. With the smaller
+  input pairs and the lower RL (failures 9 and 10) the core was drawn again (21 276 um2) and the
+  row holds: 101.5 MHz at ss_hot, 110.3 to 115.3 MHz elsewhere (CI run at commit 22c59fc, extracted).

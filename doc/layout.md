@@ -22,8 +22,8 @@ rows. Fingers are listed from the axis outward, with a bar between diffusion isl
 | Row | Devices | Finger order (today's sizes) |
 |---|---|---|
 | band T | gate tracks a, xp, xn, b, yp, yn | |
-| pairs | MX1, MX2, MY1, MY2, W 47 / L 3, 2 fingers each | tap, dummy, X1 Y1 \| X2 Y2 \| tap \| Y2 X2 \| Y1 X1, dummy, tap |
-| loads (beside the pairs, outer) | MLA, MLB, W 110 / L 1.4, 4 fingers each, in n-well with an n-tap ring and a p-tap ring | tap, dummy, A A B B \| B B A A, dummy, tap |
+| pairs | MX1, MX2, MY1, MY2, W 36 / L 2.35, 4 fingers each | tap, dummy, X1 Y1 Y1 X1 \| X2 Y2 Y2 X2 \| tap \| Y2 X2 X2 Y2 \| Y1 X1 X1 Y1, dummy, tap |
+| loads (beside the pairs, outer) | MLA, MLB, W 110 / L 1.4, 12 fingers each, in n-well with an n-tap ring and a p-tap ring | tap, dummy, in two-finger units A B B A A B \| B A A B B A, dummy, tap |
 | band M | strip tracks VSS, a, VDD, b, tx, ty and the tail gate track vbn | |
 | tails | MTX, MTY, W 56 / L 1, 7 fingers each | tap, dummy, 7 × TX \| 7 × TY, dummy, tap |
 | band N | strip tracks tx, ty, VSS and gate tracks a, VDD, b, cm | |
@@ -77,44 +77,40 @@ make doc/plots/core_layout.png                   # the picture
 ```
 
 `build/netlist/core.spice` (the LVS schematic) is the gm and squarer netlists from xschem followed by
-`spice/core.spice` without its `cw` wire-load capacitors.
+`spice/core.spice`.
 
 Sizes are the `size` array at the top of the script (total W, L and nf as in the schematics,
 segments of the tap resistors, count of MIM caps). Every position is computed from the cells'
 extents, so a resized device is one edit there. The script stops with a message if a generated cell
 is not the size it expects or if a finger count cannot be arranged (the pairs and squarer units
-need an even nf, the loads a multiple of 4). With `pair` set to W 33 / L 2.1 (nf 2 or 4) and the
-schematic netlist edited to match, `signoff run signoff/core.toml --only drc,lvs` passes.
+need an even nf, the loads a multiple of 4).
 
 ## Results
 
-All figures are from `signoff run signoff/core.toml -j 2` at commit 60c9d0e (extracted, C only).
+Extracted (C only), from the CI run on a clean clone at commit 22c59fc
+(`signoff run signoff/core.toml`, SIGNOFF PASS):
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck (sky130A_mr) and Magic's full rules | 0 errors |
 | LVS (Magic and netgen) | match |
-| Area (core.area_um2) | 16 832 µm², about 157 × 108 µm |
-| Wiring capacitance (core.wiring_fF) | 1437 fF |
+| Area (core.area_um2) | 21 276 µm², about 239 × 90 µm |
 | Layout fault `layout_y_unswapped` | caught by LVS |
 
-The core's bandwidth row (ac bench, rsrc 500 Ω on every input pin) is missed at every corner with
-today's transconductor sizes:
+The core's bandwidth row (ac bench, rsrc 500 Ω on every input pin; bias, load and DAC schematic):
 
-| Corner | bw_mhz, extracted | ab_pole_mhz, extracted | bw_mhz, schematic |
+| Corner | bw_mhz, extracted core | ab_pole_mhz, extracted core | bw_mhz, schematic |
 |---|---|---|---|
-| tt | 97.4 | 119.7 | 103.2 |
-| ss_cold | 94.0 | 125.2 | |
-| ss_hot | 87.2 | 116.1 | 92.6 |
-| ff_hot | 98.3 | 113.6 | |
-| sf_cold | 96.2 | 127.9 | |
+| tt | 112.7 | 136.2 | 121.7 |
+| ss_cold | 110.3 | 146.1 | 118.8 |
+| ss_hot | 101.5 | 129.3 | 109.9 |
+| ff_hot | 111.1 | 125.9 | 120.6 |
+| sf_cold | 115.3 | 150.9 | 124.0 |
 
-The schematic figures are from `signoff sim signoff/core.toml ac --schematic --corner tt` (and
-`ss_hot`), with the core's wire-load estimates left out. The layout costs about 6 % of the
-bandwidth. After extraction each a/b net carries about 57 fF against 15 fF in the first cut's
-estimate, each input pin about 30 fF, and each squarer output 8 to 10 fF. Part of the a/b figure
-is the devices' own poly-to-contact fringe (the loads' gates next to their sources, the pairs'
-gates next to their drains), and the rest is the routing that joins loads, pairs, squarer gates
-and tap resistors across about 75 µm. The row was already missed on the schematic at ss_hot,
-through the input pins' capacitance (second design review, R12), and it waits on smaller input
-pairs (the architecture plan, Budgets).
+The schematic column is `signoff sim signoff/diasquare.toml ac --schematic` (the same bench, core
+as its schematic with no wire-load estimate). The layout costs about 8 % of the bandwidth. Each a/b
+net carries about 73 fF of wiring after extraction and each input pin about 31 fF. Part of the a/b
+figure is the devices' own poly-to-contact fringe, and the rest is the routing that joins loads,
+pairs, squarer gates and tap resistors across the half's width. The row holds with 1.5 % to spare
+at ss_hot. Folding the 24-finger load row into two rows would shorten the a/b tracks; it is the
+first place to look if that margin must grow.
