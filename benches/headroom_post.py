@@ -12,43 +12,32 @@ netlist = devices.macro_devices(folder)
 worst, worst_name, tail, count, source = None, "", None, 0, None
 steer = 0.0  # |Ia - Ib| / (Ia + Ib) of the diode loads, worst over both cells and the five points
 for point in range(5):
-    text = (folder / f"headroom_{point}.log").read_text()
-    names, rows, loads = [], {}, {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "device":
-            names, rows = words[1:], {}
-        elif words[0] in ("vds", "vdsat", "id"):
-            rows[words[0]] = [float(w) for w in words[1:]]
-            if len(rows[words[0]]) != len(names):
-                sys.exit(f"headroom: a short row in headroom_{point}.log: {line.strip()}")
-            if len(rows) < 3:
-                continue
-            for name, vds, vdsat, ident in zip(names, rows["vds"], rows["vdsat"], rows["id"]):
-                path = devices.lookup(name, netlist)
-                model, nets = netlist[path]
-                part = devices.block(path, model, nets)
-                count += 1
-                # an extracted device may have its drain and source named the other way round
-                margin = abs(vds) - abs(vdsat)
+    table = devices.show_values((folder / f"headroom_{point}.log").read_text())
+    loads = {}
+    for name, row in table.items():
+        vds, vdsat, ident = row["vds"], row["vdsat"], row["id"]
+        path = devices.lookup(name, netlist)
+        model, nets = netlist[path]
+        part = devices.block(path, model, nets)
+        count += 1
+        # an extracted device may have its drain and source named the other way round
+        margin = abs(vds) - abs(vdsat)
 
-                # diode loads: drain on gate, in a transconductor
-                if part in ("gm1", "gm2") and "pfet" in model and nets[0] == nets[1]:
-                    side = loads.setdefault(part, {})
-                    side[nets[0]] = side.get(nets[0], 0.0) + abs(ident)
+        # diode loads: drain on gate, in a transconductor
+        if part in ("gm1", "gm2") and "pfet" in model and nets[0] == nets[1]:
+            side = loads.setdefault(part, {})
+            side[nets[0]] = side.get(nets[0], 0.0) + abs(ident)
 
-                # Squarer and replica tails may leave saturation (dp - dn does not depend on IT),
-                # as may the lower devices of the DAC's series stacks; their margin is printed apart.
-                # Off devices (under 1 nA) and on switches (under 20 mV) are not held to saturation.
-                squarer_tail = part.startswith("squarer") and nets[1] == "vbsq"
-                if squarer_tail or re.search(r"\.xdac\.(xmu(r?)b|xmnr[123]|xmtr)", path):
-                    tail = margin if tail is None else min(tail, margin)
-                    if squarer_tail and point == 0:
-                        source = abs(vds)
-                elif abs(ident) >= 1e-9 and abs(vds) >= 0.02 and (worst is None or margin < worst):
-                    worst, worst_name = margin, f"{path} at point {point}"
+        # Squarer and replica tails may leave saturation (dp - dn does not depend on IT),
+        # as may the lower devices of the DAC's series stacks; their margin is printed apart.
+        # Off devices (under 1 nA) and on switches (under 20 mV) are not held to saturation.
+        squarer_tail = part.startswith("squarer") and nets[1] == "vbsq"
+        if squarer_tail or re.search(r"\.xdac\.(xmu(r?)b|xmnr[123]|xmtr)", path):
+            tail = margin if tail is None else min(tail, margin)
+            if squarer_tail and point == 0:
+                source = abs(vds)
+        elif abs(ident) >= 1e-9 and abs(vds) >= 0.02 and (worst is None or margin < worst):
+            worst, worst_name = margin, f"{path} at point {point}"
     if sorted(loads) != ["gm1", "gm2"] or any(len(side) != 2 for side in loads.values()):
         sys.exit(f"headroom: the loads of both transconductors were not read at point {point}")
     for side in loads.values():

@@ -13,27 +13,19 @@ idd = ngspice.values((folder / "run.log").read_text(errors="replace"), ["idd_ua"
 shares = dict.fromkeys(["bias", "gm1", "gm2", "squarer1", "squarer2", "dac"], 0.0)
 counted = set()  # a kit resistor is a string of parts that carry one current
 for log, quantity, ends in (("power_mos.log", "id", (0, 2)), ("power_res.log", "i", (0, 1))):
-    names = []
-    for line in (folder / log).read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["device"]:
-            names = words[1:]
-        elif words[:1] == [quantity]:
-            if len(words) - 1 != len(names):
-                sys.exit(f"power: a short row in {log}: {line.strip()}")
-            for name, value in zip(names, words[1:]):
-                if ".xdut." not in name:
-                    continue  # the bench's own sources
-                path = devices.lookup(name, netlist)
-                model, nets = netlist[path]
-                # a device with one channel end on VSS passes its current to ground
-                if [nets[k] for k in ends].count("vss") != 1 or path in counted:
-                    continue
-                counted.add(path)
-                part = devices.block(path, model, nets)
-                if part not in shares:
-                    sys.exit(f"power: {path} ({part}) passes {value} A to VSS")
-                shares[part] += abs(float(value))
+    for name, row in devices.show_values((folder / log).read_text()).items():
+        if ".xdut." not in name:
+            continue  # the bench's own sources
+        path = devices.lookup(name, netlist)
+        model, nets = netlist[path]
+        # a device with one channel end on VSS passes its current to ground
+        if [nets[k] for k in ends].count("vss") != 1 or path in counted:
+            continue
+        counted.add(path)
+        part = devices.block(path, model, nets)
+        if part not in shares:
+            sys.exit(f"power: {path} ({part}) passes {row[quantity]} A to VSS")
+        shares[part] += abs(row[quantity])
 
 total = sum(shares.values())
 for part, current in shares.items():

@@ -14,7 +14,7 @@ DECK = ROOT / "benches" / "stability.sp"
 FIGURES = ["pm_deg", "ugf_mhz", "t_dc_db", "t_dc_deg"]
 
 
-def split_gate(text, cell="trimdac", device="xmf", net="og", probe_net="og_mf"):
+def split_gate(text, cell, device, net, probe_net):
     """text with the gate of device in cell moved from net to probe_net (exactly one such line)."""
     lines = []
     inside = False

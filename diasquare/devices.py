@@ -70,6 +70,25 @@ def macro_devices(folder):
     return flatten(read_subckts(cells.read_text(), top.read_text()))
 
 
+def show_values(text):
+    """{device: {quantity: value}} from the tables that ngspice's show writes; a short row raises."""
+    found, names = {}, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] == "model":
+            continue
+        if words[0].endswith(":"):
+            names = []  # a device kind's heading
+        elif words[0] == "device":
+            names = words[1:]
+        elif names and len(words) > 1:
+            if len(words) - 1 != len(names):
+                raise NetlistError(f"a short row in a show table: {line.strip()}")
+            for name, value in zip(names, words[1:]):
+                found.setdefault(name, {})[words[0]] = float(value)
+    return found
+
+
 def lookup(name, devices):
     """Path of the device that ngspice calls name; show cuts names short, so a unique prefix will do."""
     kind, _, rest = name.lower().partition(".")

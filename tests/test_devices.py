@@ -67,3 +67,16 @@ def test_garbled_netlists_fail():
         devices.flatten(devices.read_subckts(".subckt core a b\nm1\n.ends\n"), "core")
     with pytest.raises(devices.NetlistError):
         devices.flatten(devices.read_subckts("* empty\n"))
+
+
+def test_show_tables_are_read_device_by_device():
+    got = devices.show_values((CASES / "show_table.log").read_text())
+    assert got["m.xdut.xcore.x1.ms"] == {"vds": 0.837164, "vdsat": 0.167941, "id": 6.99612e-05}
+    assert got["m.xdut.xcore.x2.ms"]["vds"] == -0.2
+    assert got["r.xdut.xbias.xrx.rbo"] == {"i": -1.9e-06}
+
+
+def test_a_short_show_row_fails():
+    text = (CASES / "show_table.log").read_text().replace("-0.2", "")
+    with pytest.raises(devices.NetlistError):
+        devices.show_values(text)
