@@ -264,3 +264,17 @@ named beside them.
   took the a/b nets to about 57 fF and the ss_hot figure from 85.9 to 87.2 MHz. With the smaller
   input pairs and the lower RL (failures 9 and 10) the core was drawn again (21 276 um2) and the
   row holds: 101.5 MHz at ss_hot, 110.3 to 115.3 MHz elsewhere (CI run at commit 22c59fc, extracted).
+
+## 25. The headroom, power and noise benches could not read the extracted core
+
+- Seen: with the core's layout key in the sign-off, headroom stopped on `v(xdut.xcore.xs1.s)`, the
+  power split found no `@m.xdut.xcore.xgp.xmtx...` vectors and the noise parts added to a third of the
+  total (`signoff sim signoff/diasquare.toml headroom power noise --corner tt`). Once devices were
+  found, the extracted core read -1195 mV of headroom.
+- Cause: the extraction is flat and renumbers its devices (x0, x1, ...), so names chosen in the
+  schematic no longer exist; ngspice's `show` cuts device names to 21 characters; and Magic names a
+  device's drain and source either way round, so an nfet can report a negative Vds.
+- Fix: the posts map every device to its nets from the netlist that the run simulated
+  (diasquare/devices.py) and classify it by nets, which read the same in the hierarchy and in the
+  extraction; the margin is |Vds| - |Vdsat|. Both netlists now give the same figures within 0.2 mV
+  and 0.2 % (headroom and power at tt, schematic against extracted).
