@@ -64,6 +64,9 @@ VDD trunk at each outer edge feeds the loads and the pocket's n-well ring.
   its odd finger count, one source end and one drain end). Magic splits a shared strip evenly
   between its two fingers, so every device gets the junction areas and perimeters of the
   schematic's nf-based `ad`, `as`, `pd`, `ps` exactly once parallel fingers are merged.
+  LVS does not compare these: the kit's netgen setup deletes `as`, `ad`, `ps` and `pd` from both
+  netlists before it compares them, because junction geometry is the layout's to set, and the
+  extracted netlist that every bench simulates carries the drawn junctions.
 
 ## Running it
 
