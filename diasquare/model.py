@@ -1,6 +1,14 @@
 """The macro in the equations of its quarter-square form."""
 
+import json
+import math
+from dataclasses import asdict, dataclass
+
+import numpy as np
+
 MAGNITUDE_BITS = 5
+FULL_SCALE_V = 0.150
+NOISE_HZ = 10e6
 
 
 def dac(code, weights):
@@ -16,3 +24,174 @@ def dac(code, weights):
     magnitude = abs(int(code))
     step = sum(w for b, w in enumerate(weights) if magnitude >> b & 1)
     return step if code >= 0 else -step
+
+
+@dataclass(frozen=True)
+class Transconductor:
+    """a - b = G*u + g3*u^3 + o, V."""
+    G: float
+    g3: float
+    o: float
+
+    def __call__(self, u):
+        return self.G * u + self.g3 * u ** 3 + self.o
+
+
+@dataclass(frozen=True)
+class Squarer:
+    """dp - dn = K*v^2 + K4*v^4, A, with v = (a - b)/2."""
+    K: float
+    K4: float
+
+    def __call__(self, v):
+        return self.K * v ** 2 + self.K4 * v ** 4
+
+
+@dataclass(frozen=True)
+class Dynamics:
+    """H: the input and a/b poles on each input, the tap's step and the output pole on the product.
+
+    Above tap_hz the common mode of a and b no longer reaches M3's gate, and the product rises by
+    step (a ratio); the step is a shelf, so the product's mean is left alone.
+    """
+    pole_in_hz: float
+    pole_ab_hz: float
+    tap_hz: float
+    step: float
+    pole_out_hz: float
+
+    def input(self, f):
+        s = 1j * np.asarray(f, dtype=float)
+        return 1 / ((1 + s / self.pole_in_hz) * (1 + s / self.pole_ab_hz))
+
+    def product(self, f):
+        s = 1j * np.asarray(f, dtype=float)
+        return (1 + self.step * s / self.tap_hz) / (1 + s / self.tap_hz) / (1 + s / self.pole_out_hz)
+
+    def __call__(self, f):
+        """H for one input driven, the other at DC."""
+        return self.input(f) * self.product(f)
+
+
+@dataclass(frozen=True)
+class Model:
+    """Vout = RL*[(dp1 - dn1) - (dp2 - dn2)]*H + c + D(code), cell 1 on u = x + y, cell 2 on x - y.
+
+    RL is the load resistor with the output conductance of the squarers and the DAC across it; c
+    is what is left at rest (the squarers' and the DAC's rest imbalance, and the load's).
+    noise_out holds each block's output noise density at 10 MHz, V/rtHz.
+    """
+    cell1: Transconductor
+    cell2: Transconductor
+    squarer1: Squarer
+    squarer2: Squarer
+    RL: float
+    c: float
+    weights: tuple
+    dynamics: Dynamics
+    noise_out: dict
+
+    # Static transfer
+
+    def vout(self, x, y, code=0):
+        v1 = self.cell1(np.add(x, y)) / 2
+        v2 = self.cell2(np.subtract(x, y)) / 2
+        return self.RL * (self.squarer1(v1) - self.squarer2(v2)) + self.c + dac(code, self.weights)
+
+    def grid(self, xs, ys):
+        x, y = np.meshgrid(xs, ys, indexing="ij")
+        return self.vout(x, y)
+
+    def slope_x(self, y, x=0.0, dx=1e-4):
+        return float(self.vout(x + dx, y) - self.vout(x - dx, y)) / (2 * dx)
+
+    # Expansion: Vout = k*x*y + k3*x*y*(x^2 + y^2) + fx*x + fy*y + ...
+
+    def _cells(self):
+        return ((self.cell1, self.squarer1), (self.cell2, self.squarer2))
+
+    @property
+    def k(self):
+        return self.RL * sum(sq.K * gm.G ** 2 for gm, sq in self._cells()) / 2
+
+    @property
+    def k3(self):
+        return self.RL * sum(4 * sq.K * gm.G * gm.g3 + sq.K4 * gm.G ** 4 / 2
+                             for gm, sq in self._cells()) / 2
+
+    @property
+    def fx(self):
+        return self.RL * (self.squarer1.K * self.cell1.G * self.cell1.o
+                          - self.squarer2.K * self.cell2.G * self.cell2.o) / 2
+
+    @property
+    def fy(self):
+        return self.RL * (self.squarer1.K * self.cell1.G * self.cell1.o
+                          + self.squarer2.K * self.cell2.G * self.cell2.o) / 2
+
+    @property
+    def fs(self):
+        return float(self.vout(FULL_SCALE_V, FULL_SCALE_V) - self.vout(0.0, 0.0))
+
+    # Dynamics and noise
+
+    def response_x(self, f, y=FULL_SCALE_V):
+        """Vout/x for a small x about 0, y at DC."""
+        return self.slope_x(y) * self.dynamics(f)
+
+    def bandwidth_hz(self, f_min=1e4, f_max=1e10, points=4000):
+        """-3 dB below the response's highest gain, the plateau above the tap's step."""
+        f = np.logspace(math.log10(f_min), math.log10(f_max), points)
+        db = 20 * np.log10(np.abs(self.dynamics(f)))
+        peak = int(np.argmax(db))
+        below = np.nonzero(db[peak:] < db[peak] - 3)[0]
+        if below.size == 0:
+            raise ValueError("the model's response stays within 3 dB up to f_max")
+        j = peak + below[0]
+        t = (db[j - 1] - (db[peak] - 3)) / (db[j - 1] - db[j])
+        return float(10 ** (math.log10(f[j - 1]) + t * math.log10(f[j] / f[j - 1])))
+
+    def input_noise(self, y=FULL_SCALE_V):
+        """Input-referred density at 10 MHz, V/rtHz: the blocks' output noise over |Vout/x|."""
+        total = math.sqrt(sum(n ** 2 for n in self.noise_out.values()))
+        return total / abs(self.response_x(NOISE_HZ, y))
+
+    # Storage
+
+    def to_json(self):
+        return json.dumps(asdict(self), indent=1) + "\n"
+
+    @classmethod
+    def from_json(cls, text):
+        d = json.loads(text)
+        return cls(cell1=Transconductor(**d["cell1"]), cell2=Transconductor(**d["cell2"]),
+                   squarer1=Squarer(**d["squarer1"]), squarer2=Squarer(**d["squarer2"]),
+                   RL=d["RL"], c=d["c"], weights=tuple(d["weights"]),
+                   dynamics=Dynamics(**d["dynamics"]), noise_out=dict(d["noise_out"]))
+
+
+# Fits of the block curves
+
+def _least_squares(columns, values):
+    a = np.column_stack(columns)
+    values = np.asarray(values, dtype=float)
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(values))):
+        raise ValueError("block curve holds a non-finite value")
+    if a.shape[0] < 2 * a.shape[1]:
+        raise ValueError(f"{a.shape[0]} points are too few for {a.shape[1]} terms")
+    coefficients, *_ = np.linalg.lstsq(a, values, rcond=None)
+    return coefficients
+
+
+def fit_transconductor(u, ab):
+    """G, g3 and o from a - b against u on a diagonal (x = y for cell 1, x = -y for cell 2)."""
+    u = np.asarray(u, dtype=float)
+    o, G, g3 = _least_squares([np.ones_like(u), u, u ** 3], ab)
+    return Transconductor(G=float(G), g3=float(g3), o=float(o))
+
+
+def fit_squarer(v, idiff):
+    """K and K4 from dp - dn against v = (a - b)/2; the rest value is returned beside them."""
+    v = np.asarray(v, dtype=float)
+    rest, K, K4 = _least_squares([np.ones_like(v), v ** 2, v ** 4], idiff)
+    return Squarer(K=float(K), K4=float(K4)), float(rest)
