@@ -85,9 +85,12 @@ pex: layout netlist
 	signoff sim signoff/core.toml ac
 	$(SIM) dc ac noise power headroom
 
-# Not built yet: the model (see signoff/pending).
-model:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# The model at tt from its block runs, its plot against the transistors, and the correlator's bias
+# for each sample of a trim run that TRIM names (make model TRIM=build/signoff/diasquare.sim.trim).
+model: netlist layout
+	@test -n "$(TRIM)" || { echo "make model: name a trim run folder: make model TRIM=build/signoff/diasquare.sim.trim"; exit 1; }
+	$(SIM) model --corner tt
+	$(PYTHON) benches/model_report.py $(TRIM)
 
 clean:
 	rm -rf build

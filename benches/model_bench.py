@@ -61,11 +61,6 @@ end
 """
 
 
-def vector(log, name, count):
-    got = ngspice.values(log, [f"{name}_{k}" for k in range(count)])
-    return np.array([got[f"{name}_{k}"] for k in range(count)])
-
-
 def sweep_points(spec):
     kind, per, start, stop = spec.split()
     decades = math.log10(float(stop) / float(start))
@@ -136,10 +131,10 @@ def core_run(vd, delta=5e-3):
     params = {"xv": 0, "yv": 0, "xac": 1, "yac": 0, "ydir": 1, "vd": vd, "drive_p": 0, "drive_n": 0}
     log = ngspice.run(deck("the core's block curves", ["inputs.spice", "core.spice"], params, "\n".join(lines)),
                       FOLDER, "model_core")
-    curves = {f"{tag}_{name}": vector(log, f"{tag}_{name}", n)
+    curves = {f"{tag}_{name}": model.read_curve(log, f"{tag}_{name}", n)
               for tag in ("d1", "d2") for name in ("ab1", "ab2", "sq1", "sq2")}
     points = sweep_points(FREQUENCIES)
-    curves.update({name: vector(log, name, points) for name in ("pin_db", "ab_db", "sq_db")})
+    curves.update({name: model.read_curve(log, name, points) for name in ("pin_db", "ab_db", "sq_db")})
     curves.update(ngspice.values(log, ["sq1", "sq2", "id_rest", "id_swung", "cdrain"]))
     curves["gout"] = (curves["id_rest"] - curves["id_swung"]) / (2 * delta)
     return curves
@@ -181,7 +176,11 @@ print out_nv
     log = ngspice.run(text, FOLDER, f"model_noise_{name}")
     if "Using SPARSE" not in log:
         raise ngspice.SimulationError(f"{name} noise: the run did not use the Sparse solver")
-    return ngspice.values(log, ["out_nv"])["out_nv"] * 1e-9
+    # ngspice gives a density of exactly zero for an output node that is not in the deck
+    density = ngspice.values(log, ["out_nv"])["out_nv"] * 1e-9
+    if not density > 0:
+        raise ngspice.SimulationError(f"{name} noise: the output density is {density:g} V/rtHz")
+    return density
 
 
 # Helpers on the curves
@@ -218,7 +217,7 @@ def macro_response():
         f".param xv=0 yv={VFS:.9g} xac=1 yac=0 t5=0 t4=0 t3=0 t2=0 t1=0 t0=0",
         f".include {ROOT / 'benches' / 'force.spice'}", ".save v(outp) v(outn)",
         ".control", f"ac {FREQUENCIES}", echo_vector("macro_db", "db(v(outp) - v(outn))"), ".endc", ".end", ""])
-    return vector(ngspice.run(text, FOLDER, "macro_ac"), "macro_db", sweep_points(FREQUENCIES))
+    return model.read_curve(ngspice.run(text, FOLDER, "macro_ac"), "macro_db", sweep_points(FREQUENCIES))
 
 
 def main():

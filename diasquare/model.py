@@ -2,13 +2,16 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 
 import numpy as np
+
+from . import ngspice
 
 MAGNITUDE_BITS = 5
 FULL_SCALE_V = 0.150
 NOISE_HZ = 10e6
+BAUD = 125e6
 
 
 def dac(code, weights):
@@ -195,3 +198,71 @@ def fit_squarer(v, idiff):
     v = np.asarray(v, dtype=float)
     rest, K, K4 = _least_squares([np.ones_like(v), v ** 2, v ** 4], idiff)
     return Squarer(K=float(K), K4=float(K4)), float(rest)
+
+
+def read_curve(log_text, name, count):
+    """A block curve printed as name_0 .. name_<count-1> = value; a missing or garbled point raises
+    ngspice.SimulationError."""
+    got = ngspice.values(log_text, [f"{name}_{k}" for k in range(count)])
+    return np.array([got[f"{name}_{k}"] for k in range(count)])
+
+
+# The correlator over a long record
+
+def mlt3(bits):
+    """MLT-3 levels -1, 0, +1: each 1 bit steps the line to the next level of 0, +1, 0, -1."""
+    cycle = np.array([0, 1, 0, -1])
+    return cycle[np.cumsum(np.asarray(bits, dtype=int)) % 4]
+
+
+def filtered(samples, rate, response):
+    """samples through response(f) over one period of the record (the record repeats)."""
+    f = np.fft.rfftfreq(samples.size, 1 / rate)
+    return np.fft.irfft(np.fft.rfft(samples) * response(f), samples.size)
+
+
+def record(symbols, seed, oversample=16, amplitude=FULL_SCALE_V):
+    """x: MLT-3 data at full scale; w: MLT-3 of its own at half full scale, made orthogonal to x
+    over the record, so that y = share*x + w has E[x*y] = share*E[x^2] exactly.
+
+    Returns x, w and the sample rate.
+    """
+    rng = np.random.default_rng(seed)
+    x = mlt3(rng.integers(0, 2, symbols)).astype(float)
+    w = mlt3(rng.integers(0, 2, symbols)).astype(float)
+    w -= x * np.dot(w, x) / np.dot(x, x)
+    return np.repeat(x, oversample) * amplitude, np.repeat(w, oversample) * amplitude / 2, BAUD * oversample
+
+
+def correlation(fitted, x, y, rate):
+    """The correlator's settled output, V: mean(Vout) over the record.
+
+    Each input goes through the input and a/b poles before the squarers; the product's own
+    dynamics (the tap's step, the output pole) have unit gain at DC and leave the mean alone.
+    """
+    xf = filtered(x, rate, fitted.dynamics.input)
+    yf = filtered(y, rate, fitted.dynamics.input)
+    return float(np.mean(fitted.vout(xf, yf)))
+
+
+def correlator_bias(fitted, x, w, rate, share=0.25):
+    """Where the loop settles: the correlation k*E[x*y] left when mean(Vout) is zero, V.
+
+    The loop moves the share of x in the error y = share*x + w until the correlator reads zero.
+    Two records, at no share and at the known one, give the correlator's slope; the settled
+    share is where that line crosses zero.
+    """
+    rest = correlation(fitted, x, w, rate)
+    slope = (correlation(fitted, x, share * x + w, rate) - rest) / share
+    if not slope > 0:
+        raise ValueError(f"the correlator's slope {slope:g} V is not positive")
+    return fitted.k * (-rest / slope) * float(np.mean(x * x))
+
+
+def trimmed(fitted, offset, e1, e2):
+    """The model of one trimmed sample: transconductor offsets e1, e2 at the a/b nodes, and the
+    rest output offset that the trim left."""
+    cell1 = replace(fitted.cell1, o=e1)
+    cell2 = replace(fitted.cell2, o=e2)
+    squares = fitted.RL * (fitted.squarer1(e1 / 2) - fitted.squarer2(e2 / 2))
+    return replace(fitted, cell1=cell1, cell2=cell2, c=offset - squares)

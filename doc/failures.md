@@ -278,3 +278,30 @@ named beside them.
   (diasquare/devices.py) and classify it by nets, which read the same in the hierarchy and in the
   extraction; the margin is |Vds| - |Vdsat|. Both netlists now give the same figures within 0.2 mV
   and 0.2 % (headroom and power at tt, schematic against extracted).
+
+## 26. The load's noise read zero and the model's density came out 9.5 % low (model bench)
+
+- Seen: model.in_nv 54.2 nV/rtHz against 59.9 from the macro's .noise at tt, extracted core. The
+  load's own run gave an output density of exactly 0.
+- Cause: the load's noise run asked for v(op, on), the node names of the core's and the DAC's
+  runs, while the load deck names its outputs outp and outn. ngspice reports zero noise for a node
+  that is not in the deck, with no error.
+- Fix: each block's noise run names its own outputs, and the bench refuses a density that is not
+  above zero. The model now reads 59.0 against 59.9 (−1.5 %).
+
+## 27. One output driven read the drains' capacitance 14 fF low (model bench)
+
+- Seen: the model's output pole at 229.7 MHz and h_err_db 0.32 at 100 MHz (tt, extracted core).
+- Cause: the core's and the DAC's output capacitance was read with outn driven and outp held at
+  AC ground, which counts the capacitance between the two outputs once. In the differential mode
+  each output sees it twice.
+- Fix: the capacitance runs drive the outputs in antiphase. The drains read 73.6 fF in place of
+  59.6, the pole moved to 220.7 MHz and h_err_db fell to 0.26 dB.
+
+## 28. Differences taken across two operating points were refused by ngspice (model bench)
+
+- Seen: the DAC's block run stopped with `RHS "i(vop) - i(von) - dac0" invalid`.
+- Cause: each op starts a new plot, and vectors made with let in the old plot are not seen from
+  the new one. Also, echo prints six significant digits.
+- Fix: each op prints its own currents with `set numdgt=12`, and the bench takes the differences.
+  Swept curves are differenced inside one plot before they are echoed.
