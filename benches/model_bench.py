@@ -17,10 +17,9 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 VDD = float(os.environ["SIGNOFF_VDD"])
 VFS = float(os.environ.get("SIGNOFF_VFS", "0.15"))
-CLOAD = float(os.environ["SIGNOFF_CLOAD"])
 BLOCKS = ROOT / "benches" / "model"
-SWEEP = np.round(np.arange(-VFS, VFS + 1e-9, VFS / 15), 9)
 DIAGONAL_STEP = VFS / 15
+SWEEP = np.round(np.arange(-VFS, VFS + 1e-9, DIAGONAL_STEP), 9)
 FREQUENCIES = "dec 20 1e4 1e10"
 
 
@@ -62,7 +61,7 @@ end
 
 
 def sweep_points(spec):
-    kind, per, start, stop = spec.split()
+    _, per, start, stop = spec.split()
     decades = math.log10(float(stop) / float(start))
     return int(round(decades * int(per))) + 1
 
@@ -91,9 +90,6 @@ print clp_all
 REST = """let iop = -i(vop)
 let ion = -i(von)
 print iop ion
-let sq1 = i(vdp1) - i(vdn1)
-let sq2 = i(vdp2) - i(vdn2)
-print sq1 sq2
 """
 
 
@@ -135,7 +131,7 @@ def core_run(vd, delta=5e-3):
               for tag in ("d1", "d2") for name in ("ab1", "ab2", "sq1", "sq2")}
     points = sweep_points(FREQUENCIES)
     curves.update({name: model.read_curve(log, name, points) for name in ("pin_db", "ab_db", "sq_db")})
-    curves.update(ngspice.values(log, ["sq1", "sq2", "id_rest", "id_swung", "cdrain"]))
+    curves.update(ngspice.values(log, ["id_rest", "id_swung", "cdrain"]))
     curves["gout"] = (curves["id_rest"] - curves["id_swung"]) / (2 * delta)
     return curves
 
