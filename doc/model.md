@@ -26,11 +26,13 @@ For small inputs the product expands to
     fx = RL·K·G·(o1 − o2)/2,   fy = RL·K·G·(o1 + o2)/2
 
 The figures k, k3, fx and fy are printed from these formulas with each cell's own G, g3, K and
-K4 (the two cells differ by a few parts in a million in the extraction). The model itself
-evaluates the equations, not the expansion.
+K4, averaged over the two cells. The two halves of the core are drawn as mirror images, and their
+extracted parameters agree to the last printed digit. The model itself evaluates the equations,
+not the expansion.
 
-The quartic term matters. At tt, K4·v⁴ is about −5 % of K·v² at v = 100 mV (M2 is near cut-off
-there), and without it the model misses the grid by several % FS. We read g3 on the diagonals
+The quartic term matters. At tt, K4·v⁴ is about −5 % of K·v² at v = 95 mV, the largest v on the
+grid, where M2 keeps little overdrive. With K4 set to zero the same fit misses the tt grid by
+4.58 % FS (the model bench's run below, recomputed without K4). We read g3 on the diagonals
 because the two-pair error of a transconductor, −3(u + w)(u − w)²/32 in units of the pair
 overdrive, is zero at x = y and x = −y. An x sweep with y = 0 puts that error into g3, although the
 quarter-square difference cancels it.
@@ -87,41 +89,47 @@ the density).
 
 ## Figures at tt
 
-Run `signoff sim signoff/diasquare.toml model --corner tt` at commit RUN_COMMIT, core extracted,
+Run `signoff sim signoff/diasquare.toml model --corner tt` at commit 50ebc9c, core extracted,
 bias, load and DAC schematic. Every figure below is the model's, except those marked extracted,
 which come from the macro's transistors in the same run.
 
 | Figure | Value | Source |
 |---|---|---|
-| err_pct | TT_ERR % FS | model against extracted |
-| fs_mv (grid_fs_mv) | TT_FS mV (TT_GRIDFS mV) | model (extracted) |
-| k | TT_K /V | model |
-| k3 | TT_K3 /V³ | model |
-| fx_pct, fy_pct | TT_FX, TT_FY % FS | model |
-| c_mv | TT_C mV | model |
-| nonlin_pct | TT_NL % FS | model |
-| pole_in_mhz, pole_ab_mhz, pole_out_mhz | TT_PIN, TT_PAB, TT_POUT MHz | model |
-| step (dB), step_mhz | TT_STEP dB above TT_TAP MHz | model |
-| bw_mhz (macro_bw_mhz) | TT_BW MHz (TT_MBW MHz) | model (extracted) |
-| in_nv (macro_in_nv) | TT_NV nV/rtHz (TT_MNV) | model (extracted) |
-| h_err_db | TT_HERR dB at TT_HF MHz | model against extracted |
-| noise_err_pct | TT_NERR % | model against extracted |
+| err_pct | 0.275 % FS | model against extracted |
+| fs_mv (grid_fs_mv) | 34.32 mV (34.27 mV) | model (extracted) |
+| k | 1.629 /V | model |
+| k3 | −2.379 /V³ | model |
+| fx_pct, fy_pct | 0.000, 0.000 % FS | model |
+| c_mv | 0.000 mV | model |
+| nonlin_pct | 1.75 % FS | model |
+| pole_in_mhz, pole_ab_mhz, pole_out_mhz | 325.4, 165.3, 240.9 MHz | model |
+| step (dB), step_mhz | 3.67 dB above 3.11 MHz | model |
+| bw_mhz (macro_bw_mhz) | 115.9 MHz (113.0 MHz) | model (extracted) |
+| in_nv (macro_in_nv) | 59.1 nV/rtHz (60.0) | model (extracted) |
+| h_err_db | 0.29 dB at 112 MHz | model against extracted |
+| noise_err_pct | −1.6 % | model against extracted |
 
-The grid error is largest at TT_WORST. What the model leaves out is a term of the form
-x·y·(x − y)²·(x + y)², which the transconductors' two-pair error leaves at second order. It is
+The grid error is largest at x = 150 mV, y = 75 mV and its mirror images. What the model leaves
+out is a term of the form x·y·(x − y)²·(x + y)², which the transconductors' two-pair error leaves at second order. It is
 zero on both diagonals, so the diagonal fits cannot see it. It also makes the model's slope
 ∂Vout/∂x at (0, +150 mV) about 1 % high, which is the 0.1 dB offset of h_err_db at low frequency.
 
 ## Held-out corners
 
-The model's equations and the bench were settled at tt, and then the bench was run once at two
-other corners with nothing changed: `signoff sim signoff/diasquare.toml model --corner ss_hot`
-and `--corner ff_hot` at commit RUN_COMMIT. Both are held out.
+The model's equations and the bench were settled at tt. The bench was then run once at each of the
+other four corners, with nothing changed after it: `signoff sim signoff/diasquare.toml model
+--corner NAME` at commit 50ebc9c, core extracted. All four are held out. The project's rows are
+judged at tt only, so these figures gate nothing.
 
-| Corner | err_pct | h_err_db | noise_err_pct |
-|---|---|---|---|
-| ss_hot | SS_ERR % FS | SS_HERR | SS_NERR % |
-| ff_hot | FF_ERR % FS | FF_HERR | FF_NERR % |
+| Corner | err_pct (% FS) | h_err_db (dB) | noise_err_pct (%) | bw_mhz, model (extracted) |
+|---|---|---|---|---|
+| ss_hot | 0.122 | 0.27 | −1.3 | 104.8 (101.8) |
+| ff_hot | 0.103 | 0.20 | −1.5 | 113.9 (111.5) |
+| ss_cold | 0.621 | 0.44 | −2.3 | 116.4 (110.5) |
+| sf_cold | 0.616 | 0.41 | −2.5 | 119.7 (115.5) |
+
+At the cold corners the grid error is about twice that of tt, and it is largest at the same
+points, (150, 75) mV and its mirror images. It is the same term that the model leaves out.
 
 ## Correlator bias
 
@@ -134,5 +142,16 @@ that trim run (so both feedthroughs) and passes x and y through the input and a/
 drives the share until the correlator reads zero. The runs at share 0 and at share 0.25 give the
 correlator's slope, and the settled correlation k·E[x·y] where the line crosses zero is stated in
 % FS of that sample. For an ideal multiplier with an offset c, the answer is exactly −c.
+
+For the trim run `signoff sim signoff/diasquare.toml trim --corner tt --samples 3` (commit c1047da,
+core extracted) it gives the figures below (model). The settled correlation is the trimmed offset
+with its sign turned, scaled by the correlator's slope, plus what the feedthroughs add with the
+record's small mean.
+
+| Sample | Offset after trim, extracted (% FS) | Bias, model (% FS) |
+|---|---|---|
+| tt 1 | 0.119 | −0.128 |
+| tt 2 | −0.340 | +0.389 |
+| tt 3 | −0.202 | +0.239 |
 
 ![model against transistors](plots/model_vs_transistors.png)
