@@ -321,6 +321,7 @@ def main():
     print(f"pole_in_mhz = {pole_in / 1e6:.3f}")
     print(f"pole_ab_mhz = {pole_ab / 1e6:.3f}")
     print(f"pole_out_mhz = {pole_out / 1e6:.3f}")
+    # step in dB: the product's plateau above the tap's corner over its gain at 10 kHz
     print(f"step = {step_db:.3f}")
     print(f"step_mhz = {tap / 1e6:.3f}")
     print(f"bw_mhz = {fitted.bandwidth_hz() / 1e6:.3f}")
