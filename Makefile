@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist typ corners mc trim crossings test layout pex model clean
+.PHONY: netlist typ corners mc trim crossings test layout pex model signoff-runs schematic-run datasheet clean
 netlist: $(NETLISTS) build/netlist/core.spice
 
 # xschem netlists each leaf headless as a subcircuit; a netlist that does not end in .ends is refused.
@@ -88,6 +88,52 @@ pex: layout netlist
 # Not built yet: the model (see signoff/pending).
 model:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# ---- Datasheet ----------------------------------------------------------------------------------
+# The run folders it reads; point any of them elsewhere on the command line (make datasheet MODEL_RUN=...).
+# signoff records no commit in its folders, so each run target writes commit.txt beside its run.
+SIGNOFF_RUN ?= build/signoff/diasquare
+CORE_RUN ?= build/signoff/core
+SCHEMATIC_RUN ?= build/signoff/diasquare.schematic
+MODEL_RUN ?= build/signoff/diasquare.sim.model
+MODEL_BIAS ?= build/model/correlator_bias.json
+CURVES_RUN ?= build/signoff/diasquare.curves
+SWEEP_RUN ?= build/signoff/diasquare.sweep
+SCHEMATIC_BENCHES := dc ac noise power headroom startup stability trim
+JOBS ?= 3
+COMMIT := $(PYTHON) datasheet/runs.py
+SWEEP_AT = $(shell cd datasheet && $(PYTHON) -c 'import sweep; print(sweep.AT)')
+
+# A run, then its commit: the commit is taken before the run, because a run takes tens of minutes.
+define recorded
+	commit="$$($(COMMIT))" && { $(1); status=$$?; echo "$$commit" >$(2)/commit.txt; exit $$status; }
+endef
+
+# The sign-off runs of both configurations (tens of minutes on 3 cores).
+signoff-runs: netlist layout
+	$(call recorded,signoff run $(CONFIG) -j $(JOBS),$(SIGNOFF_RUN))
+	$(call recorded,signoff run signoff/core.toml -j $(JOBS),$(CORE_RUN))
+
+# The benches with rows, every block schematic (tens of minutes on 3 cores).
+schematic-run: netlist layout
+	$(call recorded,$(SIM) $(SCHEMATIC_BENCHES) --schematic -j $(JOBS) --out $(SCHEMATIC_RUN),$(SCHEMATIC_RUN))
+
+# The curves and the bandwidth sweep at ss_hot (a few minutes), the plots, then doc/datasheet.md.
+# Sweep points under 100 MHz miss the bandwidth row and make signoff sim exit 1, so the sweep's status
+# is dropped. A point that failed to run has no value, and the generator stops on it.
+datasheet: netlist layout
+	$(call recorded,$(SIM) ac_curves noise_curves -j $(JOBS) --out $(CURVES_RUN),$(CURVES_RUN))
+	$(call recorded,$(SIM) ac ac_curves --corner ss_hot $(SWEEP_AT) -j $(JOBS) --out $(SWEEP_RUN) || true,$(SWEEP_RUN))
+	$(PYTHON) datasheet/plot_transfer.py --run $(SIGNOFF_RUN) --out doc/plots/transfer.png
+	$(PYTHON) datasheet/plot_nonlinearity.py --run $(SIGNOFF_RUN) --out doc/plots/nonlinearity.png
+	$(PYTHON) datasheet/plot_ac.py --run $(CURVES_RUN) --out doc/plots/ac_response.png
+	$(PYTHON) datasheet/plot_noise.py --run $(CURVES_RUN) --out doc/plots/noise_density.png
+	$(PYTHON) datasheet/plot_trim_offset.py --run $(SIGNOFF_RUN) --out doc/plots/trim_offset.png
+	$(PYTHON) datasheet/plot_dac.py --run $(SIGNOFF_RUN) --out doc/plots/dac_transfer.png
+	$(PYTHON) datasheet/plot_bandwidth_sweep.py --run $(SWEEP_RUN) --out doc/plots/bandwidth_sweep.png
+	$(PYTHON) datasheet/make_datasheet.py --signoff $(SIGNOFF_RUN) --core $(CORE_RUN) \
+	  --schematic $(SCHEMATIC_RUN) --schematic-benches "$(SCHEMATIC_BENCHES)" --model $(MODEL_RUN) \
+	  --model-bias $(MODEL_BIAS) --curves $(CURVES_RUN) --sweep $(SWEEP_RUN)
 
 clean:
 	rm -rf build
