@@ -122,6 +122,7 @@ schematic-run: netlist layout
 # Sweep points under 100 MHz miss the bandwidth row and make signoff sim exit 1, so the sweep's status
 # is dropped. A point that failed to run has no value, and the generator stops on it.
 datasheet: netlist layout
+	$(PYTHON) -m pytest -q datasheet
 	$(call recorded,$(SIM) ac_curves noise_curves -j $(JOBS) --out $(CURVES_RUN),$(CURVES_RUN))
 	$(call recorded,$(SIM) ac ac_curves --corner ss_hot $(SWEEP_AT) -j $(JOBS) --out $(SWEEP_RUN) || true,$(SWEEP_RUN))
 	$(PYTHON) datasheet/plot_transfer.py --run $(SIGNOFF_RUN) --out doc/plots/transfer.png

@@ -24,8 +24,8 @@ MODEL_FIGURES = {
     "model_error": ("err_pct", ""),
     "typical_multiplies": ("nonlin_pct", ""),
     "nonlinearity": ("nonlin_pct", "tt only"),
-    "bandwidth": ("bw_mhz", "tt only"),
-    "core_bandwidth": ("bw_mhz", "tt only"),
+    "bandwidth": ("bw_mhz", "tt only, x driven"),
+    "core_bandwidth": ("bw_mhz", "tt only, x driven"),
     "noise": ("in_nv", "tt only"),
     "feedthrough": ("feedthrough", "nominal part at tt: max of |fx|, |fy|, not mean + 3σ"),
 }
@@ -46,8 +46,6 @@ MODEL_NAMES = ["err_pct", "fs_mv", "k", "k3", "fx_pct", "fy_pct", "c_mv", "nonli
 
 
 def number(value, digits=None):
-    if value is None:
-        return ""
     if digits is not None:
         return f"{value:.{digits}f}"
     size = abs(value)
@@ -57,12 +55,14 @@ def number(value, digits=None):
         return f"{value:.2f}"
     if size >= 0.01 or size == 0:
         return f"{value:.3f}"
-    return f"{value:.2g}"
+    return f"{value:.2e}"
 
 
 def table(head, lines):
-    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    out += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    def cell(text):
+        return str(text).replace("|", "\\|")
+    out = ["| " + " | ".join(map(cell, head)) + " |", "|" + "---|" * len(head)]
+    out += ["| " + " | ".join(map(cell, line)) + " |" for line in lines]
     return "\n".join(out)
 
 
@@ -90,6 +90,10 @@ class Runs:
             if verdict is None:
                 raise MissingInput(f"{folder.label}: {folder.path / 'report.json'} has no verdict")
         self.model_figures = self.read_model()
+        for folder, benches in ((self.model, ["model"]), (self.curves, ["ac_curves", "noise_curves"])):
+            for bench in benches:
+                if folder.core_netlist(bench) != "extracted":
+                    raise MissingInput(f"{folder.label}: the {bench} bench simulated the core schematic, not extracted")
 
     def all(self):
         return [self.macro, self.core, self.schematic, self.model, self.curves, self.sweep]
@@ -236,19 +240,19 @@ class Sheet:
     def corner_figures(self):
         macro, curves = self.runs.macro, self.runs.curves
         quantities = [
-            ("full scale FS (mV)", lambda c: macro.log("dc", c, ["fs_mv"])["fs_mv"]),
-            ("gain k (1/V)", lambda c: macro.log("dc", c, ["gain"])["gain"]),
-            ("offset at rest, code 0 (mV)", lambda c: macro.log("dc", c, ["offset_mv"])["offset_mv"]),
-            ("a/b pole (MHz)", lambda c: macro.log("ac", c, ["ab_pole_mhz"])["ab_pole_mhz"]),
-            ("step above the tap's pole (dB)", lambda c: macro.log("ac", c, ["peak_db"])["peak_db"]),
-            ("input capacitance xp (fF)", lambda c: macro.log("ac", c, ["cin_x_ff"])["cin_x_ff"]),
-            ("input capacitance yp (fF)", lambda c: macro.log("ac", c, ["cin_y_ff"])["cin_y_ff"]),
-            ("output common mode at rest (V)", lambda c: curves.log("ac_curves", c, ["out_cm_rest_mv"])["out_cm_rest_mv"] / 1e3),
-            ("output common mode at (+150, +150) mV (V)", lambda c: curves.log("ac_curves", c, ["out_cm_full_mv"])["out_cm_full_mv"] / 1e3),
-            ("VDD − output common mode at rest (mV)", lambda c: curves.log("ac_curves", c, ["out_cm_below_vdd_mv"])["out_cm_below_vdd_mv"]),
-            ("noise at 10 MHz (nV/√Hz)", lambda c: macro.log("noise", c, ["in_nv"])["in_nv"]),
+            ("full scale FS (mV)", macro, "dc", "fs_mv", 2),
+            ("gain k of the k·x·y + c fit (1/V)", macro, "dc", "gain", 3),
+            ("output offset at rest, code 0, no mismatch (mV)", macro, "dc", "offset_mv", 3),
+            ("a/b node −3 dB from the source (MHz)", macro, "ac", "ab_pole_mhz", 1),
+            ("step above the tap's pole (dB)", macro, "ac", "peak_db", 2),
+            ("bandwidth 3 dB below the 10 kHz gain (MHz)", macro, "ac", "bw_dc_mhz", 1),
+            ("output common mode at rest (mV)", curves, "ac_curves", "out_cm_rest_mv", 0),
+            ("output common mode at (+150, +150) mV (mV)", curves, "ac_curves", "out_cm_full_mv", 0),
+            ("VDD less the output common mode at rest (mV)", curves, "ac_curves", "out_cm_below_vdd_mv", 0),
+            ("noise at 10 MHz (nV/√Hz)", macro, "noise", "in_nv", 1),
         ]
-        lines = [[name] + [number(get(corner)) for corner in CORNERS] for name, get in quantities]
+        lines = [[name] + [number(folder.log(bench, corner, [key])[key], digits) for corner in CORNERS]
+                 for name, folder, bench, key, digits in quantities]
         return table(["figure (extracted core)"] + CORNERS, lines)
 
     def input_capacitance(self):
@@ -375,16 +379,16 @@ def write(args):
         light=f"{grid[(200.0, 250.0)]:.1f}", bias=bias_table, symbols=f"{symbols:,}".replace(",", " "), trim_run=f"`{trim_run}`",
         model=table(["figure at tt", "model", "transistors (extracted core)"], [
             ["full scale FS (mV)", number(model["fs_mv"]), number(dc_tt["fs_mv"])],
-            ["k (1/V)", number(model["k"]), number(dc_tt["gain"])],
+            ["k (1/V)", number(model["k"]), f"{number(dc_tt['gain'])} from the k·x·y + c fit"],
             ["k3 (1/V³)", number(model["k3"]), "not measured"],
             ["feedthrough terms fx, fy (% FS)", f"{model['fx_pct']:+.3f}, {model['fy_pct']:+.3f}", "not measured without mismatch"],
             ["systematic offset c (mV)", number(model["c_mv"]), number(runs.macro.log("dc", "tt", ["offset_mv"])["offset_mv"])],
             ["grid residual against k·x·y + c (% FS)", number(model["nonlin_pct"]), number(runs.macro.log("dc", "tt", ["nonlin_pct"])["nonlin_pct"])],
             ["input pole (MHz)", number(model["pole_in_mhz"]), "not measured"],
-            ["a/b pole (MHz)", number(model["pole_ab_mhz"]), number(ac_tt["ab_pole_mhz"])],
+            ["a/b pole (MHz)", number(model["pole_ab_mhz"]), f"{number(ac_tt['ab_pole_mhz'])} with the input pole"],
             ["output pole (MHz)", number(model["pole_out_mhz"]), "not measured"],
             ["step of the common-mode tap (dB)", number(model["step"]), number(ac_tt["peak_db"])],
-            ["bandwidth (MHz)", number(model["bw_mhz"]), number(ac_tt["bw_mhz"])],
+            ["bandwidth, x driven (MHz)", number(model["bw_mhz"]), f"{number(ac_tt['bw_mhz'])}, the lower input"],
             ["noise at 10 MHz (nV/√Hz)", number(model["in_nv"]), number(noise_tt["in_nv"])],
             ["H against the ac response, worst (dB)", number(model["h_err_db"]), ""],
             ["density against .noise at 10 MHz (%)", number(model["noise_err_pct"]), ""],
@@ -392,7 +396,7 @@ def write(args):
     )
     out = Path(args.out)
     out.write_text(text)
-    print(f"wrote {out.relative_to(ROOT) if out.is_absolute() else out}")
+    print(f"wrote {out}")
 
 
 TEMPLATE = """\
@@ -407,8 +411,8 @@ and forms Vout = outp − outn = k·x·y from x = xp − xn and y = yp − yn, e
 0.9 V common mode. Two transconductors make G·(x + y) and G·(x − y), two saturation-MOS squarers
 square them, and a resistive load takes the difference of the squares. A 6-bit sign-magnitude
 current DAC, whose unit comes from a replica squarer, trims the output offset. The matched core
-(both transconductors and both squarers) is drawn and simulated from its extraction. The bias
-block, the load and the DAC are schematics in every figure here.
+(both transconductors and both squarers) is drawn, and in every extracted figure here the core is
+its extraction while the bias block, the load and the DAC are schematics.
 
 Every bench drives each input pin through 500 Ω (rsrc) and loads each output with 200 fF (cload),
 with a 20 µA reference into iref. Full scale (FS) is Vout(+150, +150 mV) − Vout(0, 0) at the same
@@ -423,18 +427,12 @@ corner, sample, supply and temperature as the figure it divides. Trimmed figures
 | ff_hot | ff | 1.98 | 100 | low |
 | sf_cold | sf (fast N, slow P) | 1.62 | −20 | high |
 
-## Runs
-
-Each figure comes from one of these runs. A row's Runs cell names the runs of its figures.
-
-{runs}
-
 ## Specification rows
 
 Model figures come from the model bench at tt, schematic figures from the schematic run, and
-extracted figures from the sign-off runs. The margin is the extracted figure's distance from its
+extracted figures from the sign-off runs (listed under Runs at the end). The margin is the extracted figure's distance from its
 limit, in the row's unit, and "worst at" is where the extracted figure is closest to its limit.
-Rows with samples run 30 fixed mismatch seeds at each corner.
+Rows with samples run 30 fixed mismatch seeds at each of their corners.
 
 {spec}
 
@@ -460,16 +458,17 @@ These rows stand as the macro's sign-off run prints them.
 ![nonlinearity map](plots/nonlinearity.png)
 
 The map is the residual of the least-squares fit of k·x·y + c over the 9 × 9 grid, in % FS. The
-residual is mostly the squarers' quartic term, which lowers the product towards the corners of the
-grid.
+pattern is the cubic term k3·x·y·(x² + y²) of the model, which comes mostly from the squarers'
+quartic term and lowers the product towards the corners of the grid.
 
 ## Figures at every corner
 
 {figures}
 
-The output common mode is the mean of outp and outn, read from the curves run. The step is the
-common-mode tap's high-pass term on the product, and the bandwidth is taken 3 dB below the plateau
-above it.
+The output common mode is the mean of outp and outn, from the curves run, and the other figures
+are from the macro's sign-off run. The step is the common-mode tap's high-pass term on the product.
+It leaves the correlator's mean alone, so the bandwidth row is taken 3 dB below the plateau above
+it. The a/b figure is the response of a1 − b1 to the source, so it includes the input pole.
 
 ### Input capacitance
 
@@ -523,8 +522,11 @@ corner, with a normal estimate of the share of parts that fall outside the range
 
 ## Model
 
-The model is the macro in the equations of its quarter-square form, with its parameters fitted from
-block runs at the same corner on the same netlists.
+The model is the macro in the equations of its quarter-square form. It expands to
+Vout = k·x·y + k3·x·y·(x² + y²) + fx·x + fy·y + c, with the dynamics H and the noise density
+beside it, and its parameters come from block runs at the same corner on the same netlists, never
+from the grid that `model_error` judges. Its k therefore differs from the grid fit's, which takes
+up part of k3.
 
 {model}
 
@@ -543,6 +545,13 @@ run {trim_run}. The bias is the shift of the settled correlation, in % FS.
 ![core layout](plots/core_layout.png)
 
 The drawn core is described in the layout note.
+
+## Runs
+
+Each figure comes from one of these runs, and a row's Runs cell names the runs of its figures.
+Every run folder holds the commit it ran at in commit.txt, because signoff records none.
+
+{runs}
 """
 
 

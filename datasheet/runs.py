@@ -66,11 +66,14 @@ def read_rows(path):
     with open(path, "rb") as stream:
         data = tomllib.load(stream)
     corners = tuple(c["name"] for c in data.get("corner", [])) or tuple(CORNERS)
+    typical = tuple(c["name"] for c in data.get("corner", []) if c.get("process") == "tt")[:1] or ("tt",)
     rows = []
     for entry in data.get("spec", []):
+        # a row with samples and no corners of its own is run at the typical corner alone
+        default = typical if entry.get("samples") else corners
         rows.append(Row(name=entry["name"], figure=entry["figure"], unit=entry.get("unit", ""),
                         about=entry.get("about", ""), minimum=entry.get("min"), maximum=entry.get("max"),
-                        corners=tuple(entry.get("corners", corners)), samples=entry.get("samples", 0),
+                        corners=tuple(entry.get("corners", default)), samples=entry.get("samples", 0),
                         statistic=entry.get("statistic", "worst"), stretch=entry.get("stretch", False),
                         source=str(path.relative_to(ROOT) if path.is_absolute() and ROOT in path.parents else path)))
     return rows
@@ -124,9 +127,12 @@ class RunFolder:
         return path
 
     def commit(self):
-        """The commit the run was made at, from commit.txt (written by make beside the run)."""
+        """The commit the run was made at, from commit.txt (written by make beside the run).
+
+        A run made where nothing recorded its commit can still be read if commit.txt says so in
+        words ('not recorded: ...'), and the datasheet then prints that sentence in place of a commit."""
         text = self.file("commit.txt").read_text().strip()
-        if not re.fullmatch(r"[0-9a-f]{7,40}( with local changes)?", text):
+        if not re.fullmatch(r"[0-9a-f]{7,40}( with local changes)?|not recorded: .{10,}", text):
             raise MissingInput(f"{self.label}: {self.path / 'commit.txt'} holds {text!r}, not a commit")
         return text
 
@@ -157,14 +163,24 @@ class RunFolder:
         except json.JSONDecodeError as exc:
             raise MissingInput(f"{self.label}: {path} cannot be read: {exc}")
 
-    def log(self, bench, point, names, log=None):
-        """{name: float} from the log of one run of a bench (point as tt or tt_sample_3)."""
+    def log(self, bench, point, names):
+        """{name: float} from the logs of one run of a bench (point as tt or tt_sample_3): the deck's
+        run.log and its post script's post.log, or a command bench's command.log."""
         folder = self.path / "spec" / bench / point
-        candidates = [log] if log else ["run.log", "command.log"]
-        for name in candidates:
-            if (folder / name).is_file():
-                return read_values(folder / name, names, self.label)
-        raise MissingInput(f"{self.label}: {folder} has no {' or '.join(candidates)}")
+        logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
+        if not logs:
+            raise MissingInput(f"{self.label}: {folder} has no run.log, post.log or command.log")
+        found = {}
+        for name in names:
+            for path in logs:
+                try:
+                    found.update(read_values(path, [name], self.label))
+                    break
+                except MissingInput:
+                    if path == logs[-1]:
+                        raise MissingInput(f"{self.label}: no line '{name} = number' in "
+                                           + " or ".join(str(p) for p in logs))
+        return found
 
     def core_netlist(self, bench):
         """'extracted' or 'schematic': how every run of a bench under this folder simulated the core."""

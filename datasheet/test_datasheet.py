@@ -37,6 +37,16 @@ def test_missing_commit_is_named(tmp_path):
         folder.commit()
 
 
+def test_commit_is_a_commit_or_says_why_not(tmp_path):
+    folder = run_folder(tmp_path, [])
+    assert folder.commit() == "c1047da"
+    (folder.path / "commit.txt").write_text("not recorded: made before its make target wrote commit.txt\n")
+    assert folder.commit().startswith("not recorded: ")
+    (folder.path / "commit.txt").write_text("HEAD\n")
+    with pytest.raises(MissingInput, match="not a commit"):
+        folder.commit()
+
+
 def test_worst_is_the_least_margin_in_both_orders(tmp_path):
     for values in ((101.5, 110.0), (110.0, 101.5)):
         lines = [f"bandwidth,{c},{v},MHz,configured" for c, v in zip(CORNERS, values + (120.0, 115.0, 112.0))]

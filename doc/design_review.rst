@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan went through two reviews: R1 to R11 before the first cut, and R12 to R19 (with the case
-on the transconductors' swing) after it. Each finding below has its failing case, its severity,
+The plan went through three reviews: R1 to R11 before the first cut, R12 to R19 (with the case
+on the transconductors' swing) after it, and a third from R20 on, on the drawn core and the plan of
+the model and the logic. Each finding below has its failing case, its severity,
 the fix or the reason for none, the test or run that covers it, and the result now.
 
 Unless a row says otherwise, "CI" is the run of ``.ci/run`` on a clean clone with an empty HOME at
@@ -164,3 +165,28 @@ check is missing), low (a stretch row or cost only).
      - row ``power``
      - CI: 1.541 mW at tt; bias 52.7 uA, each transconductor 280.1, each squarer 95.3, DAC 52.4, sum
        856.0 uA
+   * - R20
+     - The pending row ``lvs_junction_areas`` blamed signoff because LVS matched a drain area changed
+       from 3.48 to 5 um2, but the kit's netgen setup deletes as, ad, ps and pd from both netlists on
+       purpose
+     - low
+     - row removed from signoff/pending; the layout note says that junction geometry is the layout's
+       to set and that the extracted netlist, which every bench simulates, carries the drawn junctions
+     - the pending list as the sign-off prints it; LVS of the core
+     - sign-off run of signoff/core.toml at c1047da (3 cores, outside CI): LVS match, DRC clean,
+       SIGNOFF PASS, and no ``lvs_junction_areas`` row in the pending list
+   * - R21
+     - At ss_hot the bandwidth has 1.5 % to spare (101.5 MHz) and falls under 100 MHz with 250 fF on
+       each output (97.2 MHz) or 700 Ohm a pin (96.1 MHz), so a user's stage slightly heavier than the
+       locked interface misses the row
+     - medium
+     - none in this step, which completes the specification, and no size was changed: the datasheet
+       gives the bandwidth at ss_hot against the output load and the source resistance; the a/b node
+       (bandwidth and feedthrough margin together) is the next step's work
+     - ``make datasheet``: the ac bench at ss_hot on the extracted core with ``--at cload`` (200, 250,
+       300 fF) and ``--at rsrc`` (250 to 1000 Ohm), each point's load and source read back from the
+       instances by the ac_curves bench
+     - sweep run at 623156a: 101.5 MHz at 200 fF and 500 Ohm; 107.0 at 250 Ohm, 94.7 at 750 Ohm and
+       87.6 at 1 kOhm (200 fF); 97.2 and 93.0 MHz at 500 Ohm with 250 and 300 fF; 81.7 MHz at 300 fF
+       and 1 kOhm. The limit holds at 200 fF up to 500 Ohm and at 250 fF with 250 Ohm, and at no
+       other point

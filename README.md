@@ -38,22 +38,28 @@ The "extracted core" column is the CI run on a clean clone with an empty HOME at
 macro's with only the unbuilt model row open). There the core is its extracted layout and the other
 blocks are schematics. The "schematic" column is
 `signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability trim --schematic`
-at the same circuit, which draws its own 30 mismatch seeds.
+at the same circuit, which draws its own 30 mismatch seeds. The "model" column is the model bench
+at tt (`make model`), whose parameters come from block runs on the extracted core. It has a figure
+only where the model computes the row's quantity, and it has no mismatch.
 
-| figure (specification row) | limit | schematic | extracted core | where | met |
-|---|---|---|---|---|---|
-| offset after trim (offset_trimmed) | ≤ 0.75 % FS | 0.38 | 0.40 | worst on ss, 5 corners × 30 seeds | yes |
-| offset, code held over 1.62/1.98 V × −20/100 C (offset_held) | ≤ 2 % FS | 0.56 | 0.44 | 5 corners × 30 seeds | yes |
-| largest trim step (trim_step) | ≤ 0.5 % FS | 0.448 | 0.443 | worst on ss | yes |
-| smallest trim step (trim_monotonic) | ≥ 0 | 0.278 | 0.274 | worst on ff_hot | yes |
-| untrimmed offset over trim range (trim_range) | ≤ 1 | 0.90 | 0.74 | worst on sf_cold | yes |
-| feedthrough after trim, mean + 3σ (feedthrough) | ≤ 4 % FS | 3.27 | 3.17 | tt, 30 seeds | yes |
-| nonlinearity, 9 × 9 grid (nonlinearity) | ≤ 3 % FS | 1.26 to 2.21 | 1.25 to 2.19 | worst at ff_hot | yes |
-| product bandwidth (bandwidth, core_bandwidth) | ≥ 100 MHz | 109.9 to 124.0 | 101.5 to 115.3 | least at ss_hot | yes |
-| power (power) | ≤ 1.6 mW | 1.538 | 1.541 | tt | yes |
-| model against transistors (model_error) | ≤ 1 % FS | not built | not built | tt | open |
-| input-referred noise at 10 MHz (noise, stretch) | ≤ 40 nV/√Hz | 45.1 to 91.7 | 44.7 to 91.0 | worst at ss_hot | no |
-| untrimmed offset σ (untrimmed_sigma, stretch) | ≤ 2 % FS | 3.38 to 4.12 | 2.86 to 3.48 | worst on ss | no |
+| figure (specification row) | limit | model | schematic | extracted core | where | met |
+|---|---|---|---|---|---|---|
+| offset after trim (offset_trimmed) | ≤ 0.75 % FS | no figure | 0.38 | 0.40 | worst on ss, 5 corners × 30 seeds | yes |
+| offset, code held over 1.62/1.98 V × −20/100 C (offset_held) | ≤ 2 % FS | no figure | 0.56 | 0.44 | 5 corners × 30 seeds | yes |
+| largest trim step (trim_step) | ≤ 0.5 % FS | no figure | 0.448 | 0.443 | worst on ss | yes |
+| smallest trim step (trim_monotonic) | ≥ 0 | no figure | 0.278 | 0.274 | worst on ff_hot | yes |
+| untrimmed offset over trim range (trim_range) | ≤ 1 | no figure | 0.90 | 0.74 | worst on sf_cold | yes |
+| feedthrough after trim, mean + 3σ (feedthrough) | ≤ 4 % FS | 0.00 at tt, no mismatch | 3.27 | 3.17 | tt, 30 seeds | yes |
+| nonlinearity, 9 × 9 grid (nonlinearity) | ≤ 3 % FS | 1.75 at tt | 1.26 to 2.21 | 1.25 to 2.19 | worst at ff_hot | yes |
+| product bandwidth (bandwidth, core_bandwidth) | ≥ 100 MHz | 115.9 at tt, x driven | 109.9 to 124.0 | 101.5 to 115.3 | least at ss_hot | yes |
+| power (power) | ≤ 1.6 mW | no figure | 1.538 | 1.541 | tt | yes |
+| model against transistors (model_error) | ≤ 1 % FS | 0.28 | not built | not built | tt | open |
+| input-referred noise at 10 MHz (noise, stretch) | ≤ 40 nV/√Hz | 59.1 at tt | 45.1 to 91.7 | 44.7 to 91.0 | worst at ss_hot | no |
+| untrimmed offset σ (untrimmed_sigma, stretch) | ≤ 2 % FS | no figure | 3.38 to 4.12 | 2.86 to 3.48 | worst on ss | no |
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its model, schematic and
+extracted figures, margin, worst corner and run, with the main curves, the bandwidth against the
+output load and the source resistance, and the correlator bias (`make datasheet`).
 
 The rows that show the whole circuit working are met in the same CI run: the grid error at tt
 (typical_multiplies) is 1.70 % FS, the macro reaches its operating point from a supply ramp at
@@ -127,6 +133,9 @@ prints the grid, FS, k, the nonlinearity and the power, and writes
 | `crossings` | the short benches at six crossings outside the locked corners; rewrites doc/crossings.md (not in CI) |
 | `test` | pytest on the product code, then `signoff run` on every configuration in signoff/, then the open items |
 | `model` | not built yet (listed in signoff/pending) |
+| `signoff-runs` | `signoff run` on both configurations, each run's commit written beside it (tens of minutes on 3 cores) |
+| `schematic-run` | the benches with rows, every block schematic, into build/signoff/diasquare.schematic (tens of minutes on 3 cores) |
+| `datasheet` | the curve benches and the bandwidth sweep at ss_hot, the plots in doc/plots/, then doc/datasheet.md from the sign-off, schematic and model runs; stops on a missing or partial run folder |
 
 ## Files
 

@@ -278,3 +278,35 @@ named beside them.
   (diasquare/devices.py) and classify it by nets, which read the same in the hierarchy and in the
   extraction; the margin is |Vds| - |Vdsat|. Both netlists now give the same figures within 0.2 mV
   and 0.2 % (headroom and power at tt, schematic against extracted).
+
+## 26. The datasheet could not tell the extracted core from the schematic in the macro's runs
+
+- Seen: spec/values.csv of the macro's sign-off run (`signoff run signoff/diasquare.toml` at
+  c1047da) marks every value "schematic", exactly as the `--schematic` run does.
+- Cause: in a configuration of kind models a value is marked schematic as soon as any block of its
+  bench is, and the bias block, the load and the DAC are schematics in every bench.
+- Fix: the datasheet generator reads how each run simulated the core from that run's own
+  cells.spice (the line "core, extracted by Magic"), and stops when a column's runs used the other
+  netlist.
+
+## 27. No run folder records the commit it ran at
+
+- Seen: report.json of the sign-off run holds the verdict, the figures and a hash of each input, but
+  no commit, and `signoff sim` writes no report.json at all.
+- Fix: `make signoff-runs`, `make schematic-run` and `make datasheet` take the commit before each
+  run (marked "with local changes" when tracked files differ from it) and write it to commit.txt in
+  the run folder, which signoff empties at its next run. The generator stops on a folder without one.
+
+## 28. The datasheet missed figures that a post script prints
+
+- Seen: the generator stopped on "no line 'fs_mv = number'" in spec/dc/tt/run.log.
+- Cause: the output of a deck's post script goes to post.log beside run.log.
+- Fix: the generator reads run.log, post.log and command.log of a run, in that order, and names all
+  of them when a figure is in none.
+
+## 29. The datasheet asked for the feedthrough row at every corner
+
+- Seen: the generator stopped on "row feedthrough has no value at ss_cold, 3sigma of 30 samples".
+- Cause: a row with samples and no corners of its own runs at the typical corner alone, and the
+  generator gave it the five corners of its limits file.
+- Fix: such a row is expected at tt only.
