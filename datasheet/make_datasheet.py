@@ -3,6 +3,7 @@ the datasheet's own curve and sweep runs. Any input that is missing or cannot be
 import argparse
 import json
 import math
+import re
 import statistics
 import sys
 from pathlib import Path
@@ -67,6 +68,7 @@ def table(head, lines):
 
 
 def short_where(where):
+    where = re.sub(r", (3sigma|sigma|mean|sigma/mean) of (\d+) samples", r", \2 samples", where)
     return where.replace(" sample ", ", sample ")
 
 
@@ -234,7 +236,10 @@ class Sheet:
         return table(head, lines)
 
     def pending_list(self):
-        return "\n".join(f"- `{name}`: {reason}" for name, reason in dict(self.pending_notes).items())
+        rows = {}
+        for name, reason in dict(self.pending_notes).items():
+            rows.setdefault(reason, []).append(f"`{name}`")
+        return "\n".join(f"- {', '.join(names)}: {reason}" for reason, names in rows.items())
 
     # ---- figures per corner
     def corner_figures(self):
@@ -430,9 +435,10 @@ corner, sample, supply and temperature as the figure it divides. Trimmed figures
 ## Specification rows
 
 Model figures come from the model bench at tt, schematic figures from the schematic run, and
-extracted figures from the sign-off runs (listed under Runs at the end). The margin is the extracted figure's distance from its
-limit, in the row's unit, and "worst at" is where the extracted figure is closest to its limit.
-Rows with samples run 30 fixed mismatch seeds at each of their corners.
+extracted figures from the sign-off runs (listed under Runs at the end). The margin is the
+extracted figure's distance from its limit, in the row's unit, and "worst at" is where the
+extracted figure is closest to its limit. Rows with samples run 30 fixed mismatch seeds at each of
+their corners.
 
 {spec}
 
@@ -491,8 +497,9 @@ and source resistances. The specification's limit is 100 MHz, and "below" marks 
 {sweep}
 
 At the locked interface it is {locked} MHz. With 300 fF on each output it falls to {heavy_load} MHz,
-and with 1 kΩ a pin to {heavy_source} MHz, while a 250 Ω source gives {light} MHz. The a/b node
-sets most of the margin, and no size was changed for this table.
+and with 1 kΩ a pin to {heavy_source} MHz, while a 250 Ω source gives {light} MHz. No size was
+changed for this table. More margin would come from the a/b node, whose area also sets the
+feedthrough.
 
 ![bandwidth against load and source](plots/bandwidth_sweep.png)
 
@@ -516,7 +523,8 @@ it is the macro's own noise.
 The DAC plot shows Vout at rest against the code value for the first mismatch sample of each
 corner. Trim coverage is the trim range on the correcting side over the untrimmed offset's σ, per
 corner, with a normal estimate of the share of parts that fall outside the range
-(diasquare/coverage.py on the trim runs).
+(diasquare/coverage.py on the trim runs). Note that ss_cold and ss_hot share their process and
+passives, and every sample is trimmed at 27 C and 1.8 V, so their trim figures are the same.
 
 {coverage}
 

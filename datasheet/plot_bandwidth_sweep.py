@@ -18,7 +18,7 @@ def run(args):
                 label=f"{cload:.0f} fF")
     ax.axhline(100, color="0.5", lw=0.8, ls="--")
     ax.plot([500], [grid[(200.0, 500.0)]], "s", mfc="none", mec="black", ms=8)
-    ax.annotate("locked interface", (500, grid[(200.0, 500.0)]), xytext=(560, grid[(200.0, 500.0)] + 3), fontsize=6)
+    ax.annotate("locked interface", (500, grid[(200.0, 500.0)]), xytext=(540, grid[(200.0, 500.0)] + 1.2), fontsize=6)
     ax.set_xlabel("source resistance a pin, rsrc (Ω)")
     ax.set_ylabel("bandwidth, lower input (MHz)")
     ax.set_title("Bandwidth at ss_hot against the interface, extracted core", fontsize=9)

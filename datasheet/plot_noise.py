@@ -5,13 +5,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import plotting  # noqa: E402
-from runs import CORNERS, RunFolder, read_columns  # noqa: E402
+from runs import CORNERS, MissingInput, RunFolder, read_columns  # noqa: E402
 
 
 def run(args):
     folder = RunFolder(args.run, "curves run")
     fig, ax = plotting.figure()
     for corner in CORNERS:
+        # KLU gives wrong .noise results here, so a run that did not use the Sparse solver is refused
+        if "Using SPARSE" not in folder.file(f"spec/noise_curves/{corner}/run.log").read_text(errors="replace"):
+            raise MissingInput(f"{folder.label}: spec/noise_curves/{corner}/run.log shows no Sparse solver")
         data = read_columns(folder.file(f"spec/noise_curves/{corner}/noise_density.txt"),
                             ["frequency", "inoise_spectrum"], folder.label)
         ax.loglog([f / 1e6 for f in data["frequency"]], [v * 1e9 for v in data["inoise_spectrum"]],

@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold"]
+STATISTIC_WORDS = {"3sigma": "mean + 3σ", "sigma": "σ", "sigma/mean": "σ / mean", "mean": "mean"}
 
 
 class MissingInput(RuntimeError):
@@ -54,7 +55,7 @@ class Row:
             words.append(f"≤ {self.maximum:g}{unit}")
         text = " and ".join(words)
         if self.statistic not in ("", "worst"):
-            text = f"{self.statistic} {text}"
+            text = f"{STATISTIC_WORDS.get(self.statistic, self.statistic)} {text}"
         return text
 
 
