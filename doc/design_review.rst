@@ -186,7 +186,7 @@ check is missing), low (a stretch row or cost only).
      - ``make datasheet``: the ac bench at ss_hot on the extracted core with ``--at cload`` (200, 250,
        300 fF) and ``--at rsrc`` (250 to 1000 Ohm), each point's load and source read back from the
        instances by the ac_curves bench
-     - sweep run of make datasheet at 4ee43e4: 101.5 MHz at 200 fF and 500 Ohm; 107.0 at 250 Ohm, 94.7 at 750 Ohm and
-       87.6 at 1 kOhm (200 fF); 97.2 and 93.0 MHz at 500 Ohm with 250 and 300 fF; 81.7 MHz at 300 fF
-       and 1 kOhm. The limit holds at 200 fF up to 500 Ohm and at 250 fF with 250 Ohm, and at no
+     - sweep run of make datasheet at 4ee43e4: 101.5 MHz at 200 fF and 500 Ohm; 107.0 at 250 Ohm,
+       94.7 at 750 Ohm and 87.6 at 1 kOhm (200 fF); 97.2 and 93.0 MHz at 500 Ohm with 250 and 300 fF;
+       81.7 MHz at 300 fF and 1 kOhm. The limit holds at 200 fF up to 500 Ohm and at 250 fF with 250 Ohm, and at no
        other point
