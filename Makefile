@@ -52,7 +52,8 @@ crossings: netlist layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist layout
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	commit="$$($(COMMIT))"; status=0; for config in $(CONFIGS); do signoff run $$config || status=1; \
+	  echo "$$commit" >build/signoff/$$(basename $$config .toml)/commit.txt; done; \
 	  echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
 
 # The drawn core: Magic runs layout/core.tcl, which places the kit's device generators and writes
@@ -89,7 +90,7 @@ pex: layout netlist
 # for each sample of a trim run that TRIM names (make model TRIM=build/signoff/diasquare.sim.trim).
 model: netlist layout
 	@test -n "$(TRIM)" || { echo "make model: name a trim run folder: make model TRIM=build/signoff/diasquare.sim.trim"; exit 1; }
-	$(SIM) model --corner tt
+	$(call recorded,$(SIM) model --corner tt,$(MODEL_RUN))
 	$(PYTHON) benches/model_report.py $(TRIM)
 
 # ---- Datasheet ----------------------------------------------------------------------------------
@@ -125,7 +126,7 @@ schematic-run: netlist layout
 # Sweep points under 100 MHz miss the bandwidth row and make signoff sim exit 1, so the sweep's status
 # is dropped. A point that failed to run has no value, and the generator stops on it.
 datasheet: netlist layout
-	$(PYTHON) -m pytest -q datasheet
+	$(PYTHON) -m pytest -q tests/test_datasheet.py
 	$(call recorded,$(SIM) ac_curves noise_curves -j $(JOBS) --out $(CURVES_RUN),$(CURVES_RUN))
 	$(call recorded,$(SIM) ac ac_curves --corner ss_hot $(SWEEP_AT) -j $(JOBS) --out $(SWEEP_RUN) || true,$(SWEEP_RUN))
 	$(PYTHON) datasheet/plot_transfer.py --run $(SIGNOFF_RUN) --out doc/plots/transfer.png

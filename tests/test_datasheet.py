@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "datasheet"))
 import make_datasheet  # noqa: E402
 import sweep  # noqa: E402
 from runs import MissingInput, Row, RunFolder, read_columns, read_pending, read_values  # noqa: E402
