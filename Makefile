@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist typ corners mc trim crossings test layout pex model clean
+.PHONY: netlist typ corners mc trim crossings test layout pex model logic flow clean
 netlist: $(NETLISTS) build/netlist/core.spice
 
 # xschem netlists each leaf headless as a subcircuit; a netlist that does not end in .ends is refused.
@@ -84,6 +84,14 @@ pex: layout netlist
 	signoff extract signoff/core.toml core
 	signoff sim signoff/core.toml ac
 	$(SIM) dc ac noise power headroom
+
+# The trim logic: its Icarus bench with the reset test, and the stock OpenROAD flow (sky130hd,
+# slow and fast corners, 8 ns clock, 5 % derate). The flow's work folder is build/signoff/.
+logic:
+	$(SIM) logic
+
+flow:
+	$(SIM) flow
 
 # Not built yet: the model (see signoff/pending).
 model:

@@ -18,10 +18,10 @@ module trim_ctrl (
   output logic       cal_done
 );
 
-  // Cycles from a code step to the strobe. The largest step (31 to 0) settles to a quarter LSB
-  // in 19.6 ns (ss_cold, extracted core, dac_settle on the circuit of c1047da). Four times that,
-  // plus one 8 ns cycle for the comparator's decision, is 86.5 ns, so 11 cycles.
-  localparam int unsigned NS = 11;
+  // Cycles from a code step to the strobe. The slowest settling of a code step to a quarter LSB
+  // is 34.1 ns, for 31 to 0 at ss_hot (extracted core, dac_settle on the circuit of c1047da). Four
+  // times that, plus one 8 ns cycle for the comparator's decision, is 144.3 ns, so 19 cycles.
+  localparam int unsigned NS = 19;
 
   // auto-zero cycles, which also cover the park and the step to code 0
   localparam int unsigned NAZ = NS;

@@ -21,25 +21,27 @@ cln outn 0 {cload}
 xdut VDD VSS xp xn yp yn outp outn iref trim5 trim4 trim3 trim2 trim1 trim0 diasquare
 
 *-- code sequence
-* The code steps every 500 ns through 0 16 0 -16 0 15 16 15 -15 -16 -15 31 0 -31 0: the 16-code
+* The code steps every 1 us through 0 16 0 -16 0 15 16 15 -15 -16 -15 31 0 -31 0: the 16-code
 * steps of the search's first bit, the major carry 15 -> 16 both ways and both signs, and the
 * largest steps (a sign flip, 31 codes to 0) that start a calibration. Edges take 200 ps.
+* Each step has 1 us because the output keeps a slow tail near a quarter LSB at the hot corners, so
+* a shorter slot reads the final level early and the settling time short.
 .param r=200p
-vt5 trim5 0 pwl(0 0  1500n 0 {1500n+r} {vdd}  2000n {vdd} {2000n+r} 0  4000n 0 {4000n+r} {vdd}  5500n {vdd} {5500n+r} 0  6500n 0 {6500n+r} {vdd}  7000n {vdd} {7000n+r} 0)
-vt4 trim4 0 pwl(0 0  500n 0 {500n+r} {vdd}  1000n {vdd} {1000n+r} 0  1500n 0 {1500n+r} {vdd}  2000n {vdd} {2000n+r} 0  3000n 0 {3000n+r} {vdd}  3500n {vdd} {3500n+r} 0  4500n 0 {4500n+r} {vdd}  5000n {vdd} {5000n+r} 0  5500n 0 {5500n+r} {vdd}  6000n {vdd} {6000n+r} 0  6500n 0 {6500n+r} {vdd}  7000n {vdd} {7000n+r} 0)
-vt3 trim3 0 pwl(0 0  2500n 0 {2500n+r} {vdd}  3000n {vdd} {3000n+r} 0  3500n 0 {3500n+r} {vdd}  4500n {vdd} {4500n+r} 0  5000n 0 {5000n+r} {vdd}  6000n {vdd} {6000n+r} 0  6500n 0 {6500n+r} {vdd}  7000n {vdd} {7000n+r} 0)
-vt2 trim2 0 pwl(0 0  2500n 0 {2500n+r} {vdd}  3000n {vdd} {3000n+r} 0  3500n 0 {3500n+r} {vdd}  4500n {vdd} {4500n+r} 0  5000n 0 {5000n+r} {vdd}  6000n {vdd} {6000n+r} 0  6500n 0 {6500n+r} {vdd}  7000n {vdd} {7000n+r} 0)
-vt1 trim1 0 pwl(0 0  2500n 0 {2500n+r} {vdd}  3000n {vdd} {3000n+r} 0  3500n 0 {3500n+r} {vdd}  4500n {vdd} {4500n+r} 0  5000n 0 {5000n+r} {vdd}  6000n {vdd} {6000n+r} 0  6500n 0 {6500n+r} {vdd}  7000n {vdd} {7000n+r} 0)
-vt0 trim0 0 pwl(0 0  2500n 0 {2500n+r} {vdd}  3000n {vdd} {3000n+r} 0  3500n 0 {3500n+r} {vdd}  4500n {vdd} {4500n+r} 0  5000n 0 {5000n+r} {vdd}  6000n {vdd} {6000n+r} 0  6500n 0 {6500n+r} {vdd}  7000n {vdd} {7000n+r} 0)
+vt5 trim5 0 pwl(0 0  3u 0 {3u+r} {vdd}  4u {vdd} {4u+r} 0  8u 0 {8u+r} {vdd}  11u {vdd} {11u+r} 0  13u 0 {13u+r} {vdd}  14u {vdd} {14u+r} 0)
+vt4 trim4 0 pwl(0 0  1u 0 {1u+r} {vdd}  2u {vdd} {2u+r} 0  3u 0 {3u+r} {vdd}  4u {vdd} {4u+r} 0  6u 0 {6u+r} {vdd}  7u {vdd} {7u+r} 0  9u 0 {9u+r} {vdd}  10u {vdd} {10u+r} 0  11u 0 {11u+r} {vdd}  12u {vdd} {12u+r} 0  13u 0 {13u+r} {vdd}  14u {vdd} {14u+r} 0)
+vt3 trim3 0 pwl(0 0  5u 0 {5u+r} {vdd}  6u {vdd} {6u+r} 0  7u 0 {7u+r} {vdd}  9u {vdd} {9u+r} 0  10u 0 {10u+r} {vdd}  12u {vdd} {12u+r} 0  13u 0 {13u+r} {vdd}  14u {vdd} {14u+r} 0)
+vt2 trim2 0 pwl(0 0  5u 0 {5u+r} {vdd}  6u {vdd} {6u+r} 0  7u 0 {7u+r} {vdd}  9u {vdd} {9u+r} 0  10u 0 {10u+r} {vdd}  12u {vdd} {12u+r} 0  13u 0 {13u+r} {vdd}  14u {vdd} {14u+r} 0)
+vt1 trim1 0 pwl(0 0  5u 0 {5u+r} {vdd}  6u {vdd} {6u+r} 0  7u 0 {7u+r} {vdd}  9u {vdd} {9u+r} 0  10u 0 {10u+r} {vdd}  12u {vdd} {12u+r} 0  13u 0 {13u+r} {vdd}  14u {vdd} {14u+r} 0)
+vt0 trim0 0 pwl(0 0  5u 0 {5u+r} {vdd}  6u {vdd} {6u+r} 0  7u 0 {7u+r} {vdd}  9u {vdd} {9u+r} 0  10u 0 {10u+r} {vdd}  12u {vdd} {12u+r} 0  13u 0 {13u+r} {vdd}  14u {vdd} {14u+r} 0)
 
 .save v(outp) v(outn)
 .control
-tran 100p 7500n
+tran 100p 15u
 let vo = v(outp) - v(outn)
 
 * LSB from the 16-code levels
-meas tran vp16 avg vo from=900n to=995n
-meas tran vm16 avg vo from=1900n to=1995n
+meas tran vp16 avg vo from=1.9u to=1.995u
+meas tran vm16 avg vo from=3.9u to=3.995u
 let lsb = (vp16 - vm16)/32
 let band = lsb/4
 let lsb_uv = lsb*1e6
@@ -50,9 +52,9 @@ echo "lsb_uv = $&lsb_uv"
 * the last time that |Vout - final| falls through the band.
 let edge = 0
 foreach step p16 z16 m16 zm16 p15 carry_up carry_down flip_m15 carry_neg_up carry_neg_down flip_p31 z31 m31 zm31
-  let edge = edge + 500n
-  let from = edge + 445n
-  let to = edge + 495n
+  let edge = edge + 1u
+  let from = edge + 945n
+  let to = edge + 995n
   set sedge = "$&edge"
   set sfrom = "$&from"
   set sto = "$&to"

@@ -18,8 +18,8 @@ SEED = 9
 CASES = 600
 CLOCK_NS = 8.0
 
-# Worst settling of a code step to a quarter LSB, ss_cold, extracted core (dac_settle)
-SETTLE_NS = 19.6
+# slowest settling of a code step to a quarter LSB (31 to 0 at ss_hot, extracted core, dac_settle)
+SETTLE_NS = 34.1
 
 # model's spread over the corners
 FS_MV = (22.0, 48.0)
@@ -31,8 +31,8 @@ NOISE_LSB = 0.1
 PLAIN, RESTART, RESET = 0, 1, 2
 KINDS = [PLAIN] * 4 + [RESTART] * 3 + [RESET] * 3
 
-# a calibration is over in about 100 cycles
-CALIBRATION_CYCLES = 110
+# a calibration is over in about 150 cycles
+CALIBRATION_CYCLES = 160
 
 FIGURES = ["failures", "cases", "reset_unknown", "reset_cycles"]
 
