@@ -26,8 +26,8 @@ module trim_ctrl (
   // auto-zero cycles, which also cover the park and the step to code 0
   localparam int unsigned NAZ = NS;
 
-  // The latch resolves within the strobe's own cycle. The cycles counted here are the two of the
-  // cmp synchroniser.
+  // The latch resolves within the strobe's own cycle, and cmp then takes two more cycles through
+  // its synchroniser before it is read.
   localparam int unsigned ND = 2;
 
   localparam int unsigned CountWidth = $clog2((NS > NAZ ? NS : NAZ) + 1);

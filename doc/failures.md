@@ -278,3 +278,31 @@ named beside them.
   (diasquare/devices.py) and classify it by nets, which read the same in the hierarchy and in the
   extraction; the margin is |Vds| - |Vdsat|. Both netlists now give the same figures within 0.2 mV
   and 0.2 % (headroom and power at tt, schematic against extracted).
+
+## 26. The trim logic's wait was first sized at ss_cold, which is not the slowest corner
+
+- Seen: dac_settle at ss_cold gave 19.6 ns for the 31 to 0 step (500 ns a step), and NS was set to
+  11 cycles from it. The same bench at every corner then gave 33.2 ns at ss_hot and 29.4 ns at
+  ff_hot (`signoff sim signoff/diasquare.toml dac_settle -j 2`, extracted core).
+- Cause: the hot corners have the smaller LSB in volts (111 and 76 µV against 183 µV at ss_cold),
+  so the quarter-LSB band falls into the slow tail of the step. With 11 cycles the strobe would come
+  at 2.6 times the ss_hot settling, not 4.
+- Fix: NS is sized on ss_hot, 19 cycles (152 ns against 4 × 34.1 ns plus 8 ns), and the logic
+  bench's comparator waits 34.1 ns after every code step (doc/logic.md).
+
+## 27. The settling figures moved with the length of each step in the bench
+
+- Seen: for the 31 to 0 step at ss_cold the first decks gave 13.9 ns with 100 ns a step and 17.5 ns
+  with 200 ns, then 19.6 ns with 500 ns and 19.9 ns with 1 µs. At ss_hot 1 µs gives 34.1 ns and a
+  2 µs run of that step alone 34.5 ns.
+- Cause: the step keeps a slow tail of a few tenths of an LSB for about 100 ns, so a final level
+  read early sits off the true one and the band is crossed too soon.
+- Fix: dac_settle holds every step for 1 µs, and NS is chosen so that it also covers the 2 µs
+  figure.
+
+## 28. trim_ctrl did not compile for a one-cycle wait
+
+- Seen: with NS = 1 (a trial of short waits against the logic bench) Icarus stopped on a
+  zero-width counter.
+- Cause: the counter width was $clog2 of the longest wait, which is 0 for a wait of one cycle.
+- Fix: the width is $clog2 of the longest wait plus one.
