@@ -94,11 +94,14 @@ logic:
 flow:
 	$(SIM) flow
 
-# The model at tt from its block runs, its plot against the transistors, and the correlator's bias
-# for each sample of a trim run that TRIM names (make model TRIM=build/signoff/diasquare.sim.trim).
+# The model from its block runs (figures at tt), its plot against the transistors, and the
+# correlator's bias for each sample of a trim run that TRIM names
+# (make model TRIM=build/signoff/diasquare/spec/trim). The bench runs at every corner, because each
+# sample's bias takes the model of its own corner.
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,sf_cold
 model: netlist layout
-	@test -n "$(TRIM)" || { echo "make model: name a trim run folder: make model TRIM=build/signoff/diasquare.sim.trim"; exit 1; }
-	$(call recorded,$(SIM) model --corner tt,$(MODEL_RUN))
+	@test -n "$(TRIM)" || { echo "make model: name a trim run folder: make model TRIM=build/signoff/diasquare/spec/trim"; exit 1; }
+	$(call recorded,$(SIM) model --corner $(MODEL_CORNERS),$(MODEL_RUN))
 	$(PYTHON) benches/model_report.py $(TRIM)
 
 # ---- Datasheet ----------------------------------------------------------------------------------

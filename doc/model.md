@@ -133,7 +133,7 @@ points, (150, 75) mV and its mirror images. It is the same term that the model l
 
 ## Correlator bias
 
-`make model TRIM=<trim run folder>` runs the bench at tt, writes `doc/plots/model_vs_transistors.png`
+`make model TRIM=<trim run folder>` runs the bench at every corner (its figures are printed at tt, and each sample of the trim run takes the model of its own corner), writes `doc/plots/model_vs_transistors.png`
 and estimates, for every sample of the trim run, where the equalizer's LMS loop would settle. The
 record is 2^16 symbols of MLT-3 data at 125 Mbaud and full scale as x (fixed seed 20, 16 samples a
 symbol), and an error y = share·x + w, where w is an MLT-3 stream of its own at half full scale made
