@@ -149,10 +149,10 @@ class Sheet:
         if self.netlists[key] != wanted:
             raise MissingInput(f"{folder.label}: the {bench} bench simulated the core {self.netlists[key]}, not {wanted}")
 
-    def extracted(self, row, config):
+    def extracted(self, row, config, simulates_core=True):
         folder = self.runs.macro if config == "macro" else self.runs.core
         got = measured(self.runs.values[config], row, folder.label)
-        if got is not None:
+        if got is not None and simulates_core:
             self.core_is(folder, row.bench, "extracted")
         if got is None:
             reason = pending_reason(self.runs.pending, "diasquare" if config == "macro" else "core", row.name)
@@ -218,7 +218,8 @@ class Sheet:
         for row, config in self.spec_rows:
             if not row.name.startswith(("logic_", "flow_")):
                 continue
-            got, reason = self.extracted(row, config)
+            # the logic and flow benches simulate no circuit, so no core netlist is asked of them
+            got, reason = self.extracted(row, config, simulates_core=False)
             if got is None:
                 self.pending_notes.append((row.name, reason))
                 lines.append([f"`{row.name}`", row.limit_text(), "pending", "not met (pending)", "macro"])
@@ -340,7 +341,7 @@ class Sheet:
              f"core extracted; verdict {r.core.report()['verdict']}"],
             ["schematic", f"`{r.schematic.path}`", r.commits[r.schematic.label],
              f"`signoff sim signoff/diasquare.toml {' '.join(r.schematic_benches)} --schematic`", "every block schematic"],
-            ["model", f"`{r.model.path}`", r.commits[r.model.label], "`make model` (the model bench at tt)",
+            ["model", f"`{r.model.path}`", r.commits[r.model.label], "`make model` (the model bench at every corner, figures at tt)",
              "model, its parameters from block runs on the extracted core"],
             ["curves", f"`{r.curves.path}`", r.commits[r.curves.label], "`signoff sim signoff/diasquare.toml ac_curves noise_curves`",
              "core extracted"],

@@ -8,7 +8,7 @@ the fix or the reason for none, the test or run that covers it, and the result n
 
 Unless a row says otherwise, "CI" is the run of ``.ci/run`` on a clean clone with an empty HOME at
 commit 22c59fc (``signoff run`` on signoff/core.toml and signoff/diasquare.toml, SIGNOFF PASS and
-SIGNOFF OPEN). In that run the core is its extracted layout and the bias, load and trim DAC are
+SIGNOFF OPEN) for R1 to R19, and at commit 4bc5837 (801 s, SIGNOFF PASS for both) for R20 to R26. In that run the core is its extracted layout and the bias, load and trim DAC are
 schematics. "Schematic" figures are from ``signoff sim signoff/diasquare.toml <benches> --schematic``
 at the same circuit. Severity: high (a binding row or the function fails), medium (a margin or a
 check is missing), low (a stretch row or cost only).
@@ -173,8 +173,8 @@ check is missing), low (a stretch row or cost only).
      - row removed from signoff/pending; the layout note says that junction geometry is the layout's
        to set and that the extracted netlist, which every bench simulates, carries the drawn junctions
      - the pending list as the sign-off prints it; LVS of the core
-     - sign-off run of signoff/core.toml at c1047da (3 cores, outside CI): LVS match, DRC clean,
-       SIGNOFF PASS, and no ``lvs_junction_areas`` row in the pending list
+     - CI: LVS match, DRC clean, SIGNOFF PASS for signoff/core.toml, and no ``lvs_junction_areas``
+       row in the pending list
    * - R21
      - At ss_hot the bandwidth has 1.5 % to spare (101.5 MHz) and falls under 100 MHz with 250 fF on
        each output (97.2 MHz) or 700 Ohm a pin (96.1 MHz), so a user's stage slightly heavier than the
@@ -186,7 +186,63 @@ check is missing), low (a stretch row or cost only).
      - ``make datasheet``: the ac bench at ss_hot on the extracted core with ``--at cload`` (200, 250,
        300 fF) and ``--at rsrc`` (250 to 1000 Ohm), each point's load and source read back from the
        instances by the ac_curves bench
-     - sweep run of make datasheet at 4ee43e4: 101.5 MHz at 200 fF and 500 Ohm; 107.0 at 250 Ohm,
+     - sweep run of make datasheet at 3914a43 (the datasheet's): 101.5 MHz at 200 fF and 500 Ohm; 107.0 at 250 Ohm,
        94.7 at 750 Ohm and 87.6 at 1 kOhm (200 fF); 97.2 and 93.0 MHz at 500 Ohm with 250 and 300 fF;
        81.7 MHz at 300 fF and 1 kOhm. The limit holds at 200 fF up to 500 Ohm and at 250 fF with 250 Ohm, and at no
        other point
+   * - R22
+     - The planned model gave the squarer K·v² alone and took the cubic term from the transconductor,
+       so it missed the tt grid's -6 % cubic error at (150, 150) mV by several % FS; an x sweep with
+       y = 0 folds the two-pair error into g3 and puts the model about 40 % FS out
+     - high
+     - the squarer gets K4·v⁴, read against v = (a1 - b1)/2 and (a2 - b2)/2 on the extracted core; G
+       and g3 come from the diagonals x = y and x = -y, where the two-pair error is zero; k3 =
+       RL·(4·K·G·g3 + K4·G⁴/2)
+     - locked row ``model_error`` at tt on the model bench; the same bench at the other four
+       corners, none of them tuned on
+     - CI: model_error 0.275 % FS at tt, met. The model bench at the other four corners
+       (``make model`` at 3914a43, nothing tuned on them): 0.10 (ff_hot) to 0.62 % FS (ss_cold). With
+       K4 set to zero the same fit misses the tt grid by 4.58 % FS (model bench, 50ebc9c)
+   * - R23
+     - The model's circuit fault was planned in the squarer's M3, which the extracted core does not
+       take from squarer.sch, and an unbalanced load would move model_error by almost nothing, since
+       the model reads both resistors from the same netlist
+     - high
+     - fault ``load_r2_narrow`` in the load leaf (R2 at W 8.5 um in place of 9.5): it moves the model
+       bench's systematic offset c from 0 to +22.4 mV at tt (65 % FS) and model_error only from 0.28
+       to 0.33 % FS; the project's row ``model_offset`` holds c within ±1 mV at tt
+     - the faults check of the sign-off (``fails = "spec:model_offset"``)
+     - CI: ``load_r2_narrow`` caught by ``model_offset`` at 22.42 mV (limit ±1 mV); the
+       unpatched part reads 0.000 mV
+   * - R24
+     - The locked logic rows could pass with no check: Icarus only warns on a missing $readmemh
+       file, a reset test can sample no cycle, and an 80 ns clock meets the slack rows with room
+     - medium
+     - the logic bench prints the cases it compared and the cycles the reset test sampled, and fails
+       on zero cases read; the flow prints the clock period and derate it ran, read from its own
+       reports, and fails on a figure the reports lack
+     - locked rows ``logic_cases``, ``logic_reset_cycles``, ``flow_clock``, ``flow_derate``
+     - CI: 600 cases compared, 131 825 cycles sampled with no unknown output, clock 8 ns
+       and derate 5 % from the flow's reports; all four rows met
+   * - R25
+     - The calibration's wait was sized without the comparator, and a bench comparator that reads
+       the table at once passes NS = 2
+     - medium
+     - trim_ctrl drives a clocked comparator's auto-zero and strobe; NS = 19 cycles, four times the
+       slowest code-step settling to a quarter LSB plus one cycle for the comparator's decision. The
+       slowest corner is ss_hot (34.1 ns for 31 to 0, dac_settle at c1047da, extracted core), not
+       ss_cold (19.9 ns), because the hot corners' LSB is smaller in volts and the quarter-LSB band
+       falls in the step's slow tail. The bench's comparator is random until 34.1 ns after a code
+       step, and the logic fault ``trim_ctrl_wait_short`` sets NS = 2
+     - locked row ``logic_bench``; the faults check (``fails = "spec:logic_bench"``)
+     - CI: ``logic_bench`` 0 failures on 600 cases; ``trim_ctrl_wait_short`` caught with
+       586 failures. Flow: 0 violations, setup slack 2.458 ns, hold slack 0.086 ns
+   * - R26
+     - Two of the logic bench's cases had no defined answer: a pin_code move during a calibration,
+       and a positive offset under one LSB, which leaves 100000 where the trim search returns 000000
+     - low
+     - pin_code is followed only from reset to the first cal_start; a calibration's result holds
+       until reset or the next cal_start; codes are compared by value
+     - the logic bench's pin-move, restart and reset cases
+     - CI: 0 failures over the 180 restart and 180 mid-calibration reset cases and the pin
+       moves before the first cal_start and after each result

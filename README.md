@@ -7,7 +7,11 @@ technique: two transconductors make G·(x + y) and G·(x − y), two saturation-
 them, and a resistive load subtracts the squares. Its main figure is the residual output offset
 after production trim, so it ships with a 6-bit sign-magnitude current trim DAC, whose unit comes
 from a replica squarer so that the trim tracks gain over temperature, and with the production
-procedure that sets the code (`make trim`).
+procedure that sets the code (`make trim`). A small synthesisable controller,
+`rtl/trim_ctrl.sv`, drives the trim pins: from reset it passes the production code through, and on
+request it runs the same search on chip with a clocked comparator ([doc/logic.md](doc/logic.md)).
+A Python model of the macro's equations, fitted from block runs, serves records too long for
+transistors ([doc/model.md](doc/model.md)).
 
 The matched core (both transconductors and both squarers) is drawn in Magic Tcl
 (`make layout`, [doc/layout.md](doc/layout.md)), passes DRC and LVS, and is simulated from its
@@ -33,14 +37,14 @@ Limits are the specification's. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 
 source on every input pin and 200 fF on each output. Trimmed figures are trimmed at 27 C and 1.8 V
 on each corner's process and each of 30 fixed mismatch seeds.
 
-The "extracted core" column is the CI run on a clean clone with an empty HOME at commit 22c59fc
-(`.ci/run`, 805 s on 8 cores: SIGNOFF PASS for the core's configuration, SIGNOFF OPEN for the
-macro's with only the unbuilt model row open). There the core is its extracted layout and the other
-blocks are schematics. The "schematic" column is
-`signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability trim --schematic`
-at the same circuit, which draws its own 30 mismatch seeds. The "model" column is the model bench
-at tt (`make model`), whose parameters come from block runs on the extracted core. It has a figure
-only where the model computes the row's quantity, and it has no mismatch.
+The "extracted core" column is the CI run on a clean clone with an empty HOME at commit 4bc5837
+(`.ci/run`, 801 s on 8 cores: SIGNOFF PASS for both configurations). There the core is its
+extracted layout and the other blocks are schematics. The "schematic" column is `make
+schematic-run` at commit 623156a, the same circuit
+(`signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability trim --schematic`),
+which draws its own 30 mismatch seeds. The "model" column is the model bench at tt in the same CI
+run, whose parameters come from block runs on the extracted core. It has a figure only where the
+model computes the row's quantity, and it has no mismatch.
 
 | figure (specification row) | limit | model | schematic | extracted core | where | met |
 |---|---|---|---|---|---|---|
@@ -53,15 +57,33 @@ only where the model computes the row's quantity, and it has no mismatch.
 | nonlinearity, 9 × 9 grid (nonlinearity) | ≤ 3 % FS | 1.75 at tt | 1.26 to 2.21 | 1.25 to 2.19 | worst at ff_hot | yes |
 | product bandwidth (bandwidth, core_bandwidth) | ≥ 100 MHz | 115.9 at tt, x driven | 109.9 to 124.0 | 101.5 to 115.3 | least at ss_hot | yes |
 | power (power) | ≤ 1.6 mW | no figure | 1.538 | 1.541 | tt | yes |
-| model against transistors (model_error) | ≤ 1 % FS | 0.28 | not built | not built | tt | open |
+| model against transistors (model_error) | ≤ 1 % FS | 0.28 | not run | 0.28 (model against the extracted core) | tt | yes |
 | input-referred noise at 10 MHz (noise, stretch) | ≤ 40 nV/√Hz | 59.1 at tt | 45.1 to 91.7 | 44.7 to 91.0 | worst at ss_hot | no |
 | untrimmed offset σ (untrimmed_sigma, stretch) | ≤ 2 % FS | no figure | 3.38 to 4.12 | 2.86 to 3.48 | worst on ss | no |
+
+The trim logic's rows are met in the same CI run:
+
+| figure (specification row) | limit | result |
+|---|---|---|
+| failed checks of the self-checking bench (logic_bench) | 0 | 0 |
+| cases compared with the production trim search (logic_cases) | ≥ 500 | 600 |
+| unknown outputs in the reset test (logic_reset) | 0 | 0 |
+| cycles the reset test sampled (logic_reset_cycles) | ≥ 50 | 131 825 |
+| routing DRC, antenna and unrouted nets (flow_violations) | 0 | 0 |
+| worst setup slack, slow and fast corners (flow_setup_slack) | ≥ 0 ns | 2.458 ns |
+| worst hold slack (flow_hold_slack) | ≥ 0 ns | 0.086 ns |
+| clock period (flow_clock) | ≤ 8 ns | 8 ns |
+| derate at both corners (flow_derate) | ≥ 5 % | 5 % |
+
+The flow placed 241 cells in 2392 µm² of sky130hd. Every planted bug is caught in that run: the
+circuit's `load_r2_narrow` moves the model's offset c to 22.4 mV (row model_offset) and the logic's
+`trim_ctrl_wait_short` gives 586 failures (row logic_bench).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its model, schematic and
 extracted figures, margin, worst corner and run, with the main curves, the bandwidth against the
 output load and the source resistance, and the correlator bias (`make datasheet`).
 
-The rows that show the whole circuit working are met in the same CI run: the grid error at tt
+The rows that show the whole circuit working are met in the CI run: the grid error at tt
 (typical_multiplies) is 1.70 % FS, the macro reaches its operating point from a supply ramp at
 every corner (startup, within 1.1e-5 mV), the trim DAC's vref loop has 59.4 to 64.5 degrees of phase
 margin (vref_loop_stable) and the bias block's vbsq loop 89.3 to 90.1 degrees (vbsq_loop_stable).
@@ -108,8 +130,8 @@ supply, temperature and passives outside the locked corners every row holds
 
 ## Quick start
 
-Needs, on the machine: ngspice, xschem, Magic, netgen, KLayout, the SKY130A kit under `$PDK_ROOT`,
-Python 3 and the sign-off command **`signoff`**, the project's sign-off. Only a run whose last line
+Needs, on the machine: ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD
+with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130A kit under `$PDK_ROOT`, Python 3 and the sign-off command **`signoff`**, the project's sign-off. Only a run whose last line
 is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -132,7 +154,9 @@ prints the grid, FS, k, the nonlinearity and the power, and writes
 | `pex` | extracts the core (signoff's extraction, capacitance only) and reruns its ac bench and the macro's corner benches on it |
 | `crossings` | the short benches at six crossings outside the locked corners; rewrites doc/crossings.md (not in CI) |
 | `test` | pytest on the product code, then `signoff run` on every configuration in signoff/, then the open items |
-| `model` | not built yet (listed in signoff/pending) |
+| `model` | the model bench at tt (figures, [doc/plots/model_vs_transistors.png](doc/plots/model_vs_transistors.png)) and the correlator bias over 2^16 MLT-3 symbols for each sample of a trim run: `make model TRIM=build/signoff/diasquare/spec/trim` |
+| `logic` | the trim logic's self-checking Icarus bench and its reset test |
+| `flow` | the stock OpenROAD flow on trim_ctrl (sky130hd, slow and fast corners, 8 ns clock, 5 % derate) |
 | `signoff-runs` | `signoff run` on both configurations, each run's commit written beside it (tens of minutes on 3 cores) |
 | `schematic-run` | the benches with rows, every block schematic, into build/signoff/diasquare.schematic (tens of minutes on 3 cores) |
 | `datasheet` | the curve benches and the bandwidth sweep at ss_hot, the plots in doc/plots/, then doc/datasheet.md from the sign-off, schematic and model runs; stops on a missing or partial run folder |
@@ -144,14 +168,20 @@ prints the grid, FS, k, the nonlinearity and the power, and writes
 - `spice/core.spice` (both transconductors and both squarers, the drawn core) and
   `spice/diasquare.spice` (the macro).
 - `layout/core.tcl` draws the core; `layout/plot_core.py` makes [doc/plots/core_layout.png](doc/plots/core_layout.png).
+- `rtl/trim_ctrl.sv` the trim logic; `flow/` its OpenROAD flow (script, config, SDC and the
+  flow bench).
 - `benches/` one ngspice deck per measured figure group (`dc`, `ac`, `power`, `noise`, `headroom`,
-  `startup`, `stability`), the trim command bench `trim_bench.py`, the common fixture `force.spice`,
-  the crossings run and block benches (`benches/blocks/`).
-- `diasquare/` the product code: the grid fit (`fit.py`), the production trim search (`trim.py`),
+  `startup`, `stability`), the trim command bench `trim_bench.py`, the model bench
+  `model_bench.py` with its block decks (`benches/model/`), the logic bench (`benches/logic/`), the
+  common fixture `force.spice`, the crossings run, block benches (`benches/blocks/`) and the
+  datasheet's curve decks (`benches/datasheet/`).
+- `datasheet/` the datasheet generator and its plot scripts (`make datasheet`).
+- `diasquare/` the product code: the model (`model.py`), the grid fit (`fit.py`), the production trim search (`trim.py`),
   the ngspice runner and log reader (`ngspice.py`), the device map that the benches' post scripts use
   on schematic and extracted netlists alike (`devices.py`) and the trim coverage (`coverage.py`);
   tests in `tests/`, inputs in `tests/cases/`, planted bugs in `tests/faults/`.
 - `signoff/` the two sign-off configurations (`diasquare.toml`, kind models, and `core.toml`, kind
   analog), their locked limits and the pending list.
-- `doc/` block notes (`doc/blocks/`), the drawn core (`layout.md`), the crossings (`crossings.md`),
+- `doc/` the datasheet (`datasheet.md`, generated), the model (`model.md`), the trim logic
+  (`logic.md`), block notes (`doc/blocks/`), the drawn core (`layout.md`), the crossings (`crossings.md`),
   the design-review table (`design_review.rst`), design failures (`failures.md`) and plots.

@@ -44,7 +44,7 @@ their corners.
 | `nonlinearity` | ≤ 3 % FS | 1.751 (tt only) | 2.214 | 2.188 | 0.812 | ff_hot | met | macro, model, schematic |
 | `bandwidth` | ≥ 100 MHz | 115.9 (tt only, x driven) | 109.9 | 101.5 | 1.510 | ss_hot | met | macro, model, schematic |
 | `power` | ≤ 1.6 mW | none: the model has no supply current | 1.538 | 1.541 | 0.059 | tt | met | macro, schematic |
-| `model_error` | ≤ 1 % FS | 0.275 | not run on the schematic | pending | not met |  | not met (pending) | macro, model |
+| `model_error` | ≤ 1 % FS | 0.275 | not run on the schematic | 0.275 | 0.725 | tt | met | macro, model |
 | `typical_multiplies` | ≤ 3 % FS | 1.751 | 1.721 | 1.698 | 1.302 | tt | met | macro, model, schematic |
 | `startup` | ≤ 0.1 mV | none: the model has no start-up | 1.04e-05 | 1.04e-05 | 0.100 | ss_cold | met | macro, schematic |
 | `vref_loop_stable` | ≥ 45 deg | none: the model has no bias loops | 59.38 | 59.38 | 14.38 | ff_hot | met | macro, schematic |
@@ -56,9 +56,7 @@ their corners.
 Note that the schematic figure of `core_bandwidth` is the schematic run's `bandwidth`, which is the
 same bench on the same netlist. The rows still pending in the sign-off run, with their reasons:
 
-- `model_error`: not built yet: the Python error and noise model and its bench (make model); the row has no bench
-- `logic_bench`, `logic_reset`, `logic_cases`, `logic_reset_cycles`: not built yet: the trim logic's self-checking Icarus bench and reset test (command bench logic); the row has no bench
-- `flow_clock`, `flow_derate`, `flow_violations`, `flow_setup_slack`, `flow_hold_slack`: not built yet: the trim logic's stock OpenROAD flow on sky130hd (command bench flow); the row has no bench
+None.
 
 ### Trim logic and its flow
 
@@ -66,15 +64,15 @@ These rows stand as the macro's sign-off run prints them.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
-| `logic_bench` | ≤ 0 | pending | not met (pending) | macro |
-| `logic_reset` | ≤ 0 | pending | not met (pending) | macro |
-| `logic_cases` | ≥ 500 | pending | not met (pending) | macro |
-| `logic_reset_cycles` | ≥ 50 | pending | not met (pending) | macro |
-| `flow_clock` | ≤ 8 ns | pending | not met (pending) | macro |
-| `flow_derate` | ≥ 5 % | pending | not met (pending) | macro |
-| `flow_violations` | ≤ 0 | pending | not met (pending) | macro |
-| `flow_setup_slack` | ≥ 0 ns | pending | not met (pending) | macro |
-| `flow_hold_slack` | ≥ 0 ns | pending | not met (pending) | macro |
+| `logic_bench` | ≤ 0 | 0.000 | met | macro |
+| `logic_reset` | ≤ 0 | 0.000 | met | macro |
+| `logic_cases` | ≥ 500 | 600.0 | met | macro |
+| `logic_reset_cycles` | ≥ 50 | 131825.0 | met | macro |
+| `flow_clock` | ≤ 8 ns | 8.000 | met | macro |
+| `flow_derate` | ≥ 5 % | 5.000 | met | macro |
+| `flow_violations` | ≤ 0 | 0.000 | met | macro |
+| `flow_setup_slack` | ≥ 0 ns | 2.458 | met | macro |
+| `flow_hold_slack` | ≥ 0 ns | 0.086 | met | macro |
 
 ### The project's own rows
 
@@ -82,6 +80,9 @@ These rows stand as the macro's sign-off run prints them.
 |---|---|---|---|---|---|---|---|---|
 | `headroom` | Least Vds - Vdsat over every MOS of the macro, at rest and at the grid's four corners | ≥ 0 mV | 57.20 | 57.20 | 57.20 | sf_cold | met | macro, schematic |
 | `load_swing` | Second review, case 1: at the grid's corners the diode loads stay short of cut-off: \|Ia - Ib\| / (Ia + Ib) of each transconductor | ≤ 80 % | 72.80 | 72.70 | 7.300 | sf_cold | met | macro, schematic |
+| `model_offset` | Systematic offset c of the model at code 0, from the block runs: the macro's rest output without mismatch | ≥ -1 mV and ≤ 1 mV | not run on the schematic | 0.000 | 1.000 | tt | met | macro |
+| `model_response` | Worst \|model H - macro ac\| for x driven, y at DC full scale, from 10 kHz to the macro's -3 dB bandwidth | ≤ 0.5 dB | not run on the schematic | 0.294 | 0.206 | tt | met | macro |
+| `model_noise` | Model's input-referred density at 10 MHz against the macro's .noise, y at +150 mV | ≥ -5 % and ≤ 5 % | not run on the schematic | -1.624 | 3.376 | tt | met | macro |
 
 ## DC transfer
 
@@ -224,11 +225,15 @@ up part of k3.
 
 `make model` runs 65 536 symbols of MLT-3 data at 125 Mbaud as x, with an error of known
 correlation as y, through the model with each sample's trimmed offset and feedthrough, from the trim
-run `build/signoff/diasquare.sim.trim`. The bias is the shift of the settled correlation, in % FS.
+run `build/signoff/diasquare/spec/trim`. The bias is the shift of the settled correlation, in % FS.
 
 | corner | samples | mean (% FS) | σ (% FS) | worst (% FS) |
 |---|---|---|---|---|
-| tt | 3 | +0.167 | 0.266 | +0.389 (sample 2) |
+| ff_hot | 30 | -0.050 | 0.202 | +0.363 (sample 8) |
+| sf_cold | 30 | -0.056 | 0.236 | +0.431 (sample 8) |
+| ss_cold | 30 | -0.040 | 0.275 | -0.426 (sample 29) |
+| ss_hot | 30 | -0.044 | 0.274 | -0.434 (sample 29) |
+| tt | 30 | -0.005 | 0.243 | +0.389 (sample 2) |
 
 ## Layout
 
@@ -243,9 +248,9 @@ Every run folder holds the commit it ran at in commit.txt, because signoff recor
 
 | Run | Folder | Commit | Command | Netlists |
 |---|---|---|---|---|
-| macro | `build/signoff/diasquare` | c1047da | `signoff run signoff/diasquare.toml` | core extracted, other blocks schematic; verdict OPEN |
-| core | `build/signoff/core` | c1047da | `signoff run signoff/core.toml` | core extracted; verdict PASS |
+| macro | `build/signoff/diasquare` | 4bc5837 | `signoff run signoff/diasquare.toml` | core extracted, other blocks schematic; verdict PASS |
+| core | `build/signoff/core` | 4bc5837 | `signoff run signoff/core.toml` | core extracted; verdict PASS |
 | schematic | `build/signoff/diasquare.schematic` | 623156a | `signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability trim --schematic` | every block schematic |
-| model | `build/signoff/diasquare.sim.model` | not recorded: make model records no commit for its run | `make model` (the model bench at tt) | model, its parameters from block runs on the extracted core |
-| curves | `build/signoff/diasquare.curves` | 4ee43e4 | `signoff sim signoff/diasquare.toml ac_curves noise_curves` | core extracted |
-| sweep | `build/signoff/diasquare.sweep` | 4ee43e4 | `signoff sim signoff/diasquare.toml ac ac_curves --corner ss_hot --at cload=… --at rsrc=…` | core extracted |
+| model | `build/signoff/diasquare.sim.model` | 3914a43 | `make model` (the model bench at every corner, figures at tt) | model, its parameters from block runs on the extracted core |
+| curves | `build/signoff/diasquare.curves` | 3914a43 | `signoff sim signoff/diasquare.toml ac_curves noise_curves` | core extracted |
+| sweep | `build/signoff/diasquare.sweep` | 3914a43 | `signoff sim signoff/diasquare.toml ac ac_curves --corner ss_hot --at cload=… --at rsrc=…` | core extracted |
