@@ -1,5 +1,4 @@
 """AC response of both inputs at every corner, from a run of the ac_curves bench."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -28,7 +27,4 @@ def run(args):
     return plotting.save(fig, args.out, f"datasheet/plot_ac.py, ac_curves bench of {folder.path} at {folder.commit()}, extracted core")
 
 
-parser = argparse.ArgumentParser()
-parser.add_argument("--run", required=True)
-parser.add_argument("--out", required=True)
-plotting.main(lambda: run(parser.parse_args()))
+plotting.main(run)

@@ -1,5 +1,4 @@
 """Bandwidth at ss_hot against the source resistance for three output loads, from the sweep run."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -28,7 +27,4 @@ def run(args):
                                         f"at {folder.commit()}")
 
 
-parser = argparse.ArgumentParser()
-parser.add_argument("--run", required=True)
-parser.add_argument("--out", required=True)
-plotting.main(lambda: run(parser.parse_args()))
+plotting.main(run)

@@ -1,5 +1,4 @@
 """The trim DAC's transfer: Vout against the code value at the trim point, from a trim run."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -29,7 +28,4 @@ def run(args):
                                         "extracted core, DAC schematic")
 
 
-parser = argparse.ArgumentParser()
-parser.add_argument("--run", required=True)
-parser.add_argument("--out", required=True)
-plotting.main(lambda: run(parser.parse_args()))
+plotting.main(run)

@@ -1,5 +1,4 @@
 """Input-referred noise density at every corner, from a run of the noise_curves bench."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -30,7 +29,4 @@ def run(args):
     return plotting.save(fig, args.out, f"datasheet/plot_noise.py, noise_curves bench of {folder.path} at {folder.commit()}")
 
 
-parser = argparse.ArgumentParser()
-parser.add_argument("--run", required=True)
-parser.add_argument("--out", required=True)
-plotting.main(lambda: run(parser.parse_args()))
+plotting.main(run)

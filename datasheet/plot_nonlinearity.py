@@ -1,5 +1,4 @@
 """Nonlinearity map: the residual of the k·x·y + c fit over the 9 x 9 grid at every corner."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -46,7 +45,4 @@ def run(args):
     return out
 
 
-parser = argparse.ArgumentParser()
-parser.add_argument("--run", required=True)
-parser.add_argument("--out", required=True)
-plotting.main(lambda: run(parser.parse_args()))
+plotting.main(run)

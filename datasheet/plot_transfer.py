@@ -1,5 +1,4 @@
 """Transfer plot: Vout against x for five values of y, at tt, from a run's dc grid."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -32,7 +31,4 @@ def run(args):
     return plotting.save(fig, args.out, f"datasheet/plot_transfer.py, dc bench of {folder.path} at {folder.commit()}")
 
 
-parser = argparse.ArgumentParser()
-parser.add_argument("--run", required=True)
-parser.add_argument("--out", required=True)
-plotting.main(lambda: run(parser.parse_args()))
+plotting.main(run)

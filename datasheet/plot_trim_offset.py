@@ -1,5 +1,4 @@
 """Offset before and after the production trim, per mismatch sample and corner, from a trim run."""
-import argparse
 import sys
 from pathlib import Path
 
@@ -35,7 +34,4 @@ def run(args):
                                         f"{count} samples a corner, extracted core")
 
 
-parser = argparse.ArgumentParser()
-parser.add_argument("--run", required=True)
-parser.add_argument("--out", required=True)
-plotting.main(lambda: run(parser.parse_args()))
+plotting.main(run)

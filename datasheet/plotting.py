@@ -1,4 +1,5 @@
 """Shared look of the datasheet's plots: small PNGs with the run that made them in the corner."""
+import argparse
 import sys
 from pathlib import Path
 
@@ -27,10 +28,14 @@ def save(fig, out, made_by):
 
 
 def main(run):
-    """Run a plot script's body, turning a missing input into an exit with its reason."""
+    """Run a plot script's body on --run and --out, turning a missing input into an exit with its reason."""
     from runs import MissingInput
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args()
     try:
-        out = run()
+        out = run(args)
     except MissingInput as exc:
         sys.exit(f"{Path(sys.argv[0]).name}: {exc}")
     print(f"wrote {out}")
