@@ -36,16 +36,8 @@ def macro_deck(bench):
 
     The cells file holds the core (extracted), so the deck's schematic copy of it is dropped.
     """
-    title, *body = (ROOT / "benches" / bench).read_text().splitlines()
-    kept = [title, f".include {HEADER}", f".include {NETLIST}"]
-    for line in body:
-        words = line.split()
-        if words[:1] == [".include"]:
-            if words[1] == "spice/core.spice":
-                continue
-            line = f".include {ROOT / words[1]}"
-        kept.append(line)
-    return "\n".join(kept) + "\n"
+    title, body = ngspice.project_deck(ROOT / "benches" / bench, ROOT, drop=("spice/core.spice",))
+    return "\n".join([title, f".include {HEADER}", f".include {NETLIST}"] + body) + "\n"
 
 
 def echo_vector(name, expression):

@@ -48,11 +48,7 @@ LOOPS = [
 
 
 def main():
-    title, *body = DECK.read_text().splitlines()
-    for k, line in enumerate(body):
-        words = line.split()
-        if words[:1] == [".include"] and not words[1].startswith("/"):
-            body[k] = f".include {ROOT / words[1]}"
+    title, body = ngspice.project_deck(DECK, ROOT)
     deck = "\n".join(body)
 
     for cell, instance, device, net, probe_net, suffix in LOOPS:

@@ -122,6 +122,21 @@ def read_log(path, names):
         raise SimulationError(f"{path}: {exc}")
 
 
+def project_deck(path, root, drop=()):
+    """A project deck's title line and its other lines, with relative .include paths made absolute
+    under root and the includes named in drop left out (a command bench puts its own cells first)."""
+    title, *body = Path(path).read_text().splitlines()
+    kept = []
+    for line in body:
+        words = line.split()
+        if words[:1] == [".include"] and len(words) > 1 and not words[1].startswith("/"):
+            if words[1] in drop:
+                continue
+            line = f".include {Path(root) / words[1]}"
+        kept.append(line)
+    return title, kept
+
+
 def command_bench(main, name):
     """Run a command bench's main and exit non-zero, with the reason, when a simulation fails."""
     try:

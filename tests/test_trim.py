@@ -235,3 +235,12 @@ def test_cli_fails_with_the_reason(tmp_path):
     assert proc.returncode != 0
     assert "trim: error:" in proc.stderr
     assert "code =" not in proc.stdout
+
+
+def test_project_deck_makes_includes_absolute_and_drops_named(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* a bench\n.include spice/core.spice\n.include benches/force.spice\n"
+                    ".include /abs/models.spice\nr1 a b 1k\n")
+    title, body = ngspice.project_deck(deck, "/root", drop=("spice/core.spice",))
+    assert title == "* a bench"
+    assert body == [".include /root/benches/force.spice", ".include /abs/models.spice", "r1 a b 1k"]
