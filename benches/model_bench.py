@@ -173,16 +173,6 @@ print out_nv
 
 # Helpers on the curves
 
-def crossing_hz(frequencies, db, level, start=0):
-    """First frequency from index start on where db falls below level (log interpolation)."""
-    below = np.nonzero(db[start:] < level)[0]
-    if below.size == 0 or start + below[0] == 0:
-        raise ngspice.SimulationError(f"a response does not fall below {level:.2f} dB in the swept band")
-    j = start + below[0]
-    t = (db[j - 1] - level) / (db[j - 1] - db[j])
-    return float(10 ** (math.log10(frequencies[j - 1]) + t * math.log10(frequencies[j] / frequencies[j - 1])))
-
-
 def wire_capacitance(node):
     """Capacitors from node to VSS in the macro's top level (spice/diasquare.spice)."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
@@ -243,12 +233,12 @@ def main():
     weights = tuple(rl * step for step in dac["bits"])
 
     # dynamics
-    pole_in = crossing_hz(frequencies, core["pin_db"], core["pin_db"][0] - 3)
-    pole_ab = crossing_hz(frequencies, core["ab_db"], core["ab_db"][0] - 3)
+    pole_in = model.crossing_hz(frequencies, core["pin_db"], core["pin_db"][0] - 3)
+    pole_ab = model.crossing_hz(frequencies, core["ab_db"], core["ab_db"][0] - 3)
     rise = core["sq_db"] - core["sq_db"][0]
     band = frequencies <= 3 * pole_ab
     step_db = float(np.max(rise[band]))
-    middle = crossing_hz(frequencies, -rise, -step_db / 2)
+    middle = model.crossing_hz(frequencies, -rise, -step_db / 2)
     step = 10 ** (step_db / 20)
     tap = middle * math.sqrt(step)
     c_node = c_load_node + wire_capacitance("outp") + core["cdrain"] + dac["c"]
@@ -283,7 +273,7 @@ def main():
     macro_db = macro_response()
     model_db = 20 * np.log10(np.abs(fitted.response_x(frequencies)))
     peak = int(np.argmax(macro_db))
-    macro_bw = crossing_hz(frequencies, macro_db, macro_db[peak] - 3, start=peak)
+    macro_bw = model.crossing_hz(frequencies, macro_db, macro_db[peak] - 3, start=peak)
     band = frequencies <= macro_bw
     h_error = np.abs(model_db - macro_db)
     h_worst = int(np.argmax(np.where(band, h_error, 0.0)))

@@ -147,12 +147,7 @@ class Model:
         f = np.logspace(math.log10(f_min), math.log10(f_max), points)
         db = 20 * np.log10(np.abs(self.dynamics(f)))
         peak = int(np.argmax(db))
-        below = np.nonzero(db[peak:] < db[peak] - 3)[0]
-        if below.size == 0:
-            raise ValueError("the model's response stays within 3 dB up to f_max")
-        j = peak + below[0]
-        t = (db[j - 1] - (db[peak] - 3)) / (db[j - 1] - db[j])
-        return float(10 ** (math.log10(f[j - 1]) + t * math.log10(f[j] / f[j - 1])))
+        return crossing_hz(f, db, db[peak] - 3, start=peak)
 
     def input_noise(self, y=FULL_SCALE_V):
         """Input-referred density at 10 MHz, V/rtHz: the blocks' output noise over |Vout/x|."""
@@ -171,6 +166,16 @@ class Model:
                    squarer1=Squarer(**d["squarer1"]), squarer2=Squarer(**d["squarer2"]),
                    RL=d["RL"], c=d["c"], weights=tuple(d["weights"]),
                    dynamics=Dynamics(**d["dynamics"]), noise_out=dict(d["noise_out"]))
+
+
+def crossing_hz(frequencies, db, level, start=0):
+    """First frequency from index start on where db falls below level (log interpolation)."""
+    below = np.nonzero(db[start:] < level)[0]
+    if below.size == 0 or start + below[0] == 0:
+        raise ValueError(f"a response does not fall below {level:.2f} dB in the swept band")
+    j = start + below[0]
+    t = (db[j - 1] - level) / (db[j - 1] - db[j])
+    return float(10 ** (math.log10(frequencies[j - 1]) + t * math.log10(frequencies[j] / frequencies[j - 1])))
 
 
 # Fits of the block curves
