@@ -141,6 +141,6 @@ def command_bench(main, name):
     """Run a command bench's main and exit non-zero, with the reason, when a simulation fails."""
     try:
         sys.exit(main())
-    except (OSError, ValueError, KeyError, SimulationError) as exc:
+    except (OSError, ValueError, KeyError, SimulationError, subprocess.SubprocessError) as exc:
         print(f"{name}: error: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from diasquare import ngspice  # noqa: E402
+
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "build/flow")).resolve()
 WORK = FOLDER / "orfs"
 STAGE = Path("sky130hd") / "trim_ctrl" / "base"
@@ -95,8 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (OSError, ValueError, KeyError, json.JSONDecodeError) as exc:
-        print(f"flow: error: {exc}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command_bench(main, "flow")

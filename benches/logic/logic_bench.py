@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+from diasquare import ngspice  # noqa: E402
 from diasquare.model import dac  # noqa: E402
 from diasquare.trim import search  # noqa: E402
 
@@ -120,8 +121,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (OSError, ValueError, subprocess.SubprocessError) as exc:
-        print(f"logic: error: {exc}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.command_bench(main, "logic")
