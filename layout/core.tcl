@@ -8,7 +8,7 @@ array set size {
     unit   {W 24   L 3   nf 2}
     sqtail {W 48   L 3   nf 4}
     tap    {W 2.85 L 178 segments 4}
-    mim    {W 32   L 32  count 2}
+    mim    {W 16   L 16  count 2}
 }
 set gds build/layout/core.gds
 

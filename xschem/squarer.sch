@@ -56,14 +56,17 @@ C {sky130_fd_pr/res_high_po.sym} -150 -50 0 0 {name=RB W=2.85 L=178 model=res_hi
 C {devices/lab_pin.sym} -150 -80 0 0 {name=l24 lab=b}
 C {devices/lab_pin.sym} -150 -20 0 0 {name=l25 lab=cm}
 C {devices/lab_pin.sym} -170 -50 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -50 0 0 {name=CCM model=cap_mim_m3_1 W=32 L=32 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -50 0 0 {name=CCM model=cap_mim_m3_1 W=16 L=16 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -80 0 0 {name=l27 lab=cm}
 C {devices/lab_pin.sym} 0 -20 0 0 {name=l28 lab=VSS}
 T {RA, RB: the common-mode tap for M3, 20 kOhm each (W 2.85 / L 178, 508 um2) [R4]. 20 kOhm loads the
 diode nodes by 1/R = 0.05 mS against gm_p 0.9 mS. Area: a mismatch dR/R moves cm by dR/R*(a - b)/4,
 a term linear in v (feedthrough) of 1.5*dR/R of FS at full scale; 508 um2 holds it near 0.2 % FS.
-CCM: 4.2 pF (cap_mim_m3_1, 2 x 32 x 32 um, over the devices when drawn). Without it M3's 0.7 pF of
-gate capacitance ties cm to s above the tap's pole, M3's current stops moving and the product
-response falls to a notch near 30 MHz (design failures, the first entry). With it cm is held still above
-1/(2*pi*10k*4.2p) = 4 MHz, and the product gains the common-mode term of the diode loads: a step of
-about +3.5 dB, high-pass, which does not bias the correlator's mean [R4].} 100 -100 0 0 0.22 0.22 {}
+CCM: 1.07 pF (cap_mim_m3_1, 2 x 16 x 16 um, beside the tap when drawn). It sets the tap's pole
+near 10 MHz, where the step of the diode loads' common-mode term (cm held still) and the pull of
+M3's own 0.7 pF of gate capacitance toward s (cm follows s) nearly cancel: the product rises by
+0.8 to 2.7 dB over the corners and stays flat to the a/b pole. Bandwidth 115 to 131 MHz with 40 fF of
+wire on each output. With no CCM the product fell into a notch near 30 MHz (design failures, the first
+entry); 4.2 pF held cm still from 4 MHz, the +3.3 dB shelf started the roll-off early and left
+100.2 MHz at ss_hot. The price is the tap's noise above the old 4 MHz pole: 90 nV/rtHz at 10 MHz at tt
+against 59. The step is high-pass and does not bias the correlator's mean [R4].} 100 -100 0 0 0.22 0.22 {}
