@@ -235,12 +235,8 @@ def main():
     # dynamics
     pole_in = model.crossing_hz(frequencies, core["pin_db"], core["pin_db"][0] - 3)
     pole_ab = model.crossing_hz(frequencies, core["ab_db"], core["ab_db"][0] - 3)
-    rise = core["sq_db"] - core["sq_db"][0]
-    band = frequencies <= 3 * pole_ab
-    step_db = float(np.max(rise[band]))
-    middle = model.crossing_hz(frequencies, -rise, -step_db / 2)
-    step = 10 ** (step_db / 20)
-    tap = middle * math.sqrt(step)
+    tap, step = model.fit_shelf(frequencies, core["sq_db"] - core["sq_db"][0], pole_ab)
+    step_db = 20 * math.log10(step)
     c_node = c_load_node + wire_capacitance("outp") + core["cdrain"] + dac["c"]
     pole_out = 1 / (2 * math.pi * rl * c_node)
     dynamics = model.Dynamics(pole_in_hz=pole_in, pole_ab_hz=pole_ab, tap_hz=tap, step=step,

@@ -191,6 +191,36 @@ def _least_squares(columns, values):
     return coefficients
 
 
+def fit_shelf(frequencies, rise_db, f_max, taps=400, steps=401):
+    """tap_hz and step of the first-order shelf (1 + step*s/tap)/(1 + s/tap) whose worst dB error
+    against rise_db up to f_max is least, searched on a grid of taps (log) and steps (dB).
+
+    The squarer's rise is not one shelf: M3's gate capacitance pulls cm toward s above the tap's
+    pole, so the rise keeps climbing slowly past it. Its highest point in the band would overstate
+    the step where the bandwidth is set, and a least-squares fit weighs the flat decades below.
+    """
+    f = np.asarray(frequencies, dtype=float)
+    rise = np.asarray(rise_db, dtype=float)
+    if f.shape != rise.shape or not (np.all(np.isfinite(f)) and np.all(np.isfinite(rise))):
+        raise ValueError("the squarer's rise is not a finite curve on the frequencies")
+    band = f <= f_max
+    if np.count_nonzero(band) < 10:
+        raise ValueError(f"{np.count_nonzero(band)} points up to {f_max:.3g} Hz are too few for a shelf")
+    f, rise = f[band], rise[band]
+    top = float(np.max(np.abs(rise)))
+    step_db = np.linspace(-2 * top, 2 * top, steps)
+    gain = 10 ** (step_db / 20)
+    best = (math.inf, 0.0, 1.0)
+    for tap in np.logspace(math.log10(f[0]), math.log10(f[-1]), taps):
+        x = (f / tap) ** 2
+        shelf = 10 * np.log10((1 + np.outer(gain ** 2, x)) / (1 + x))
+        worst = np.max(np.abs(shelf - rise), axis=1)
+        k = int(np.argmin(worst))
+        if worst[k] < best[0]:
+            best = (float(worst[k]), float(tap), float(gain[k]))
+    return best[1], best[2]
+
+
 def fit_transconductor(u, ab):
     """G, g3 and o from a - b against u on a diagonal (x = y for cell 1, x = -y for cell 2)."""
     u = np.asarray(u, dtype=float)

@@ -120,6 +120,35 @@ def test_tap_step_is_a_shelf():
     assert abs(d(3e9)) == pytest.approx(1.5, rel=1e-5)
 
 
+def test_shelf_fit_recovers_a_known_shelf():
+    """A shelf of 1.4 (2.92 dB) at 8 MHz, sampled from 10 kHz to 10 GHz, fitted up to 150 MHz."""
+    f = np.logspace(4, 10, 241)
+    rise = 20 * np.log10(np.abs(model.Dynamics(1e15, 1e15, 8e6, 1.4, 1e15)(f)))
+    tap, step = model.fit_shelf(f, rise, 150e6)
+    assert tap == pytest.approx(8e6, rel=0.02)
+    assert step == pytest.approx(1.4, rel=0.005)
+
+
+def test_shelf_fit_ignores_the_rise_above_the_band():
+    """A rise that climbs by another 6 dB from 1 GHz on must not move the shelf fitted to 150 MHz."""
+    f = np.logspace(4, 10, 241)
+    shelf = 20 * np.log10(np.abs(model.Dynamics(1e15, 1e15, 8e6, 1.4, 1e15)(f)))
+    climb = 20 * np.log10(np.abs(1 + 1j * f / 1e9))
+    tap, step = model.fit_shelf(f, shelf + climb, 150e6)
+    assert tap == pytest.approx(8e6, rel=0.05)
+    assert step == pytest.approx(1.4, rel=0.01)
+
+
+def test_shelf_fit_refuses_a_broken_curve():
+    f = np.logspace(4, 10, 241)
+    rise = np.zeros_like(f)
+    rise[100] = np.nan
+    with pytest.raises(ValueError):
+        model.fit_shelf(f, rise, 150e6)
+    with pytest.raises(ValueError):
+        model.fit_shelf(f, np.zeros_like(f), 1.5e4)
+
+
 def test_input_noise_adds_blocks_in_power():
     m = model.Model(**{**fitted().__dict__, "noise_out": {"a": 3e-9, "b": 4e-9}})
     assert m.input_noise() == pytest.approx(5e-9 / abs(m.response_x(model.NOISE_HZ)), rel=1e-12)

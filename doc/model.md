@@ -41,7 +41,10 @@ H has four parts. Each input sees the input pole (rsrc on the pin) and the a/b p
 squarers. The product then sees the common-mode tap's shelf, (1 + step·s/ωt)/(1 + s/ωt), and the
 output pole, RL on the output node's capacitance. Above the tap's corner M3's gate no longer
 follows the common mode of a and b, so the product steps up. Because the shelf has unit gain at DC,
-it leaves the correlator's mean alone.
+it leaves the correlator's mean alone. With the tap's 1.07 pF the squarer's rise is not quite one
+shelf: M3's own gate capacitance pulls cm toward s above the corner, so the rise keeps climbing
+slowly up to the a/b pole. The shelf is therefore fitted to the rise up to the a/b pole for the
+least worst-case error in dB, not read from the rise's highest point.
 
 The noise density is the sum, in power, of each block's output noise at 10 MHz divided by the
 model's |Vout/x| at 10 MHz with y at +150 mV.
@@ -59,7 +62,7 @@ through the sign-off's header and cells.
 | c | the squarers' fitted rest value, the DAC's output at code 0, and the load's two resistors |
 | D(code) weights | bias and DAC, outputs held: each magnitude bit alone |
 | input and a/b poles | core ac, x driven through rsrc and y at +150 mV: −3 dB of (xp − xn)/x and of (a1 − b1)/(xp − xn) |
-| tap step and corner | the same run: (dn − dp current)/(a1 − b1), its plateau and the frequency at half of it in dB |
+| tap step and corner | the same run: (dn − dp current)/(a1 − b1) from 10 kHz to the a/b pole, the first-order shelf with the least worst-case dB error (`model.fit_shelf`) |
 | output pole | RL on the load's own capacitance with cload, the top level's wire load, and the drains' and DAC's capacitance driven differentially |
 | noise | core with bias, load alone, and DAC with bias, each into noiseless copies of the load |
 
