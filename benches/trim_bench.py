@@ -164,6 +164,8 @@ def main():
     print(f"lsb_pct = {(vcode[31] - vcode[-31]) / 62 * pct:.4f}")
     print(f"range_pct = {reach * pct:.4f}")
     print(f"range_use = {abs(before) / reach:.4f}" if reach > 0 else "range_use = inf")
+    # signed, so that its sigma over the samples is the coverage: 0.25 is a range of four sigma
+    print(f"offset_over_range = {before / reach:.4f}" if reach > 0 else "offset_over_range = inf")
     print(f"feedthrough_pct = {ft * pct:.4f}")
     for cell in (1, 2):
         print(f"ab_offset{cell}_mv = {got[f'ab{cell}_rest'] * 1e3:.4f}")

@@ -365,3 +365,41 @@ named beside them.
   zero-width counter.
 - Cause: the counter width was $clog2 of the longest wait, which is 0 for a wait of one cycle.
 - Fix: the width is $clog2 of the longest wait plus one.
+
+## 36. Bandwidth had no room for the comparator and the top level's wiring (40 fF a side)
+
+- Seen: with the output wire load raised from 25 to 40 fF a side, before any size changed, the
+  ac bench gave 100.2 MHz at ss_hot, 108.8 at ss_cold, 110.1 at ff_hot, 111.4 at tt and 113.7 at
+  sf_cold (`signoff sim signoff/diasquare.toml ac`, extracted core at 94717a6 with the new wire
+  load). The project's row bandwidth_margin asks for 110 MHz at every corner.
+- Attempt 1, RL 10 % lower at the same area (W 10.01 / L 55.0 um): 103.2 MHz at ss_hot, 112.2 to
+  117.4 elsewhere. Attempt 2, RL 15 % lower (W 10.3 / L 53.5 um): 104.7 MHz at ss_hot. Neither
+  was kept.
+- Cause: RL only sets the output pole (about 210 MHz at ss_hot), which costs about 0.9 dB at
+  100 MHz. The rest is the a/b path (2.1 dB at 100 MHz) and the tap's shelf. With 4.2 pF on cm
+  the shelf was complete by 14 MHz, so the response peaked there and had already fallen 0.7 dB by
+  50 MHz, and the -3 dB point was taken from that early peak.
+- Attempt 3, kept: the tap capacitor from 4.2 to 1.07 pF (2 x 16 x 16 um in place of 2 x 32 x
+  32 um, schematic and core layout). The tap's pole moves to about 10 MHz, where the loads'
+  common-mode step and M3's gate capacitance toward s nearly cancel, so the step falls to 0.8 to
+  2.7 dB and the response stays flat to the a/b pole. Bandwidth 115.0 MHz at ss_hot, 118.7 at
+  ss_cold, 125.4 at sf_cold, 128.4 at tt and 131.4 at ff_hot (same bench, core redrawn; core
+  signoff PASS, DRC 0, LVS match). A sweep of the plate on the extracted core gave 120.1 MHz at
+  ss_hot for 14 um, 111.3 for 18 um and 108.5 for 20 um. 16 um keeps 4.6 % over the row.
+- Cost: the tap's noise is filtered above about 10 MHz in place of 4 MHz, so the input-referred
+  density at 10 MHz (stretch row noise, already unmet) rises from 59 to 90 nV/rtHz at tt and from
+  91 to 126 at ss_hot (noise bench, same run). Below 4 MHz, where the correlator integrates,
+  nothing changes.
+
+## 37. The model's response row came within 0.03 dB of its limit after the tap change
+
+- Seen: model_response 0.470 dB at tt (limit 0.5) with the 1.07 pF tap, against 0.29 before
+  (`signoff sim signoff/diasquare.toml model --corner tt`).
+- Cause: the model took the tap's step from the highest point of the squarer's rise within three
+  a/b poles. With the smaller capacitor the rise reaches 1.9 dB by 30 MHz and then climbs slowly to
+  2.5 dB near the a/b pole, because M3's gate capacitance pulls cm toward s. The shelf that reaches
+  2.5 dB overstates the product by about 0.3 dB from 20 to 50 MHz.
+- Fix: the shelf is fitted to the rise from 10 kHz to the a/b pole for the least worst-case error
+  in dB (`model.fit_shelf`, tested on known shelves). model_response is 0.34 dB at tt. A
+  least-squares fit over the same band gave 0.42 dB, because the flat decades below the corner
+  outweigh the band where the error sits.
