@@ -33,8 +33,8 @@ rows. Fingers are listed from the axis outward, with a bar between diffusion isl
 | squarer tail | MT, W 48 / L 3, 4 fingers | tap, dummy, 4 × MT, dummy, tap |
 | band C | strip tracks s, VSS | |
 
-The two MIM caps of each squarer (2 × 32 × 32 µm) sit below the pocket, over the squarer tail and
-the lower half of the tap resistors. Their bottom plates (VSS, metal3) are one plate across the
+The two MIM caps of each squarer (2 × 16 × 16 µm, 1.07 pF on cm, down from 2 × 32 × 32 µm for
+bandwidth) sit below the pocket, over the squarer tail. Their bottom plates (VSS, metal3) are one plate across the
 core, which shields the rows below from the top plates (cm, metal4), and an m4 strap takes cm up to
 the pocket's cm track. They were first drawn over the pairs and loads, where the plate added
 about 14 fF to each a/b net; over the pocket it added 2 to 4 fF to each squarer output instead.
