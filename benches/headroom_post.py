@@ -28,11 +28,11 @@ for point in range(5):
             side = loads.setdefault(part, {})
             side[nets[0]] = side.get(nets[0], 0.0) + abs(ident)
 
-        # Squarer and replica tails may leave saturation (dp - dn does not depend on IT),
-        # as may the lower devices of the DAC's series stacks; their margin is printed apart.
+        # Squarer and replica tails may leave saturation (dp - dn does not depend on IT), as may
+        # the source-side devices of the DAC's series stacks; their margin is printed apart.
         # Off devices (under 1 nA) and on switches (under 20 mV) are not held to saturation.
         squarer_tail = part.startswith("squarer") and nets[1] == "vbsq"
-        if squarer_tail or re.search(r"\.xdac\.(xmu(r?)b|xmnr[123]|xmtr)", path):
+        if squarer_tail or re.search(r"\.xdac\.(xmu(r?)b\w*|xmt[xy]r[1-9]|xmtr|xm[bl][ab])$", path):
             tail = margin if tail is None else min(tail, margin)
             if squarer_tail and point == 0:
                 source = abs(vds)

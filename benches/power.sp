@@ -23,5 +23,6 @@ echo "idd_ua = $&idd_ua"
 * device currents at the end of the run, for power_post.py's block shares
 show m : id > power_mos.log
 show r : i > power_res.log
+show q : ie > power_bjt.log
 .endc
 .end

@@ -1,6 +1,6 @@
-* stability: loop gain of the trim DAC's vref loop by double injection at MF's gate
+* stability: loop gain of the trim DAC's bandgap loop by double injection at its PMOS gates
 * A series voltage, then a shunt current, at the opened gate: the loop keeps its operating point and
-* every load. stability.py moves the gate to its own net in a copy of the cells.
+* every load. stability.py moves the gates to their own net in a copy of the cells.
 *-- include
 .include spice/core.spice
 .include spice/diasquare.spice
@@ -9,27 +9,27 @@
 *-- force and DUT
 .include benches/force.spice
 
-* loop probe: og is the OTA's side (CC, MIA, MLA), og_mf the gate of MF
-vloop xdut.xdac.og xdut.xdac.og_mf dc 0 ac 1
-iloop 0 xdut.xdac.og dc 0 ac 0
+* loop probe: pg is the OTA's side (CC, MIA, MLAC), pg_mb the gates of the bandgap's sources
+vloop xdut.xdac.pg xdut.xdac.pg_mb dc 0 ac 1
+iloop 0 xdut.xdac.pg dc 0 ac 0
 *-- save only what is measured
-.save v(xdut.xdac.og) v(xdut.xdac.og_mf) i(vloop)
+.save v(xdut.xdac.pg) v(xdut.xdac.pg_mb) i(vloop)
 *-- control
 .control
-ac dec 50 1k 1g
-let tv = -v(xdut.xdac.og) / v(xdut.xdac.og_mf)
+ac dec 50 1 1g
+let tv = -v(xdut.xdac.pg) / v(xdut.xdac.pg_mb)
 
 alter vloop acmag = 0
 alter iloop acmag = 1
-ac dec 50 1k 1g
+ac dec 50 1 1g
 let ti = -(i(vloop) - 1) / i(vloop)
 
 * T = (Tv Ti - 1) / (Tv + Ti + 2)
 let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tdb = db(tloop)
 let tdeg = 180 / pi * cph(tloop)
-meas ac t_dc_db find tdb at=1k
-meas ac t_dc_deg find tdeg at=1k
+meas ac t_dc_db find tdb at=1
+meas ac t_dc_deg find tdeg at=1
 meas ac ugf when tdb=0 fall=1
 meas ac phase_ugf find tdeg at=ugf
 let pm_deg = 180 + phase_ugf

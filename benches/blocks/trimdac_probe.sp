@@ -6,8 +6,10 @@
 * The code is swept as one source; bench-only B sources decode it onto the six trim pins.
 * Printed: isink = I(out of outn) - I(out of outp) into the cell, per code (wrdata), the LSB,
 * the largest and smallest adjacent steps, the full range, supply current, and LSB/K, with
-* K = gm^2/(2 Id) of a squarer-M1-like device (lvt W 24 / L 3 at IT/4) at the same corner;
-* lsb_pct_fs is ILSB over FS_I = K * (0.1 V)^2. dnl_carry is the 15 -> 16 step less one LSB, in LSB.
+* K = gm^2/(2 Id) of a squarer-M1-like device (lvt W 24 / L 3 at IT/4) at the same corner.
+* lsb_pct_fs is ILSB over FS_I = K * vm^2, where vm = (ar - br)/2 * vfs/v0 is the squarer input
+* at full scale as the replica transconductor sees it (its a/b swing at v0, scaled to vfs). The
+* step in % of the macro's own FS is the trim bench's. dnl_carry is the 15 -> 16 step less one LSB.
 * The cell's supply (VDDC) is apart from the bench's, so idd is the cell's alone. The sweep is
 * repeated with both outputs at 1.0 V, the squarer outputs' lowest level (ss_cold, sf_cold).
 * (the cell trimdac comes from the configuration: signoff/diasquare.toml lists it)
@@ -25,6 +27,7 @@ xk gk gk VSS VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=3 nf=2 ad=3.48 as=6.96 pd=12
 voutp outp 0 {vout}
 voutn outn 0 {vout}
 vcode code 0 0
+vfull vfull 0 {vfs}
 bt5 trim5 0 v = v(code) < -0.5 ? v(VDD) : 0
 bt0 trim0 0 v = v(VDD) * (floor(abs(v(code))/1 + 0.01) - 2*floor(abs(v(code))/2 + 0.01))
 bt1 trim1 0 v = v(VDD) * (floor(abs(v(code))/2 + 0.01) - 2*floor(abs(v(code))/4 + 0.01))
@@ -37,20 +40,24 @@ set wr_singlescale
 set wr_vecnames
 op
 let kk = @m.xk.msky130_fd_pr__nfet_01v8_lvt[gm]^2/(2*@m.xk.msky130_fd_pr__nfet_01v8_lvt[id])
-let fsi = kk*0.01
-print kk fsi
+let v0 = v(xdut.ra) - v(xdut.rb)
+let abr = v(xdut.ar) - v(xdut.br)
+let vm = abr/2*v(vfull)/v0
+let fsi = kk*vm^2
+print kk v0 abr vm fsi
 echo "--- operating point at code 0"
-print v(xdut.vz) v(xdut.vt) v(xdut.g) v(xdut.og) v(xdut.pb) v(xdut.ot)
-print v(vbn) v(vbnc) v(vbsq) v(xdut.ra) v(xdut.rcm) v(xdut.rb) v(xdut.sr) v(xdut.dpr) v(xdut.dnr) v(xdut.gu) v(xdut.cr) v(xdut.c0) v(xdut.c4) v(xdut.d4) v(xdut.sn)
-show m.xdut.xm1r.msky130_fd_pr__nfet_01v8_lvt m.xdut.xm2r.msky130_fd_pr__nfet_01v8_lvt m.xdut.xm3ra.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmtr.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmnr0.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmnc.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmz.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmf.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmla.msky130_fd_pr__nfet_01v8_lvt : vgs vth vdsat vds id gm
-show m.xdut.xmpb.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpz.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpt.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmia.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmib.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmlb.msky130_fd_pr__nfet_01v8_lvt : vgs vth vdsat vds id
-show m.xdut.xmpg.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpn.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpnc.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpd.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpdc.msky130_fd_pr__pfet_01v8_lvt : vgs vth vdsat vds id
-show m.xdut.xmcr.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmurt0.msky130_fd_pr__nfet_01v8 m.xdut.xmurb0.msky130_fd_pr__nfet_01v8 m.xdut.xmc4.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmut4_0.msky130_fd_pr__nfet_01v8 m.xdut.xmub4_0.msky130_fd_pr__nfet_01v8 : vgs vth vdsat vds id gm gds
+print v(xdut.pg) v(xdut.na) v(xdut.nb) v(xdut.nq) v(xdut.ra) v(xdut.rb) v(xdut.ot) v(xdut.om) v(xdut.st) v(xdut.sk)
+print v(vbn) v(vbnc) v(vbsq) v(xdut.ar) v(xdut.br) v(xdut.cmr) v(xdut.txr) v(xdut.sr) v(xdut.dpr) v(xdut.dnr) v(xdut.gu) v(xdut.cr) v(xdut.c0) v(xdut.c4) v(xdut.d4) v(xdut.sn)
+show m.xdut.xmbac.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmbbc.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmlac.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmlbc.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmstk.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmlar.msky130_fd_pr__pfet_01v8_lvt : vgs vth vdsat vds id gm
+show m.xdut.xmia.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmib.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmto.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmxr1.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmtxr0.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmstd.msky130_fd_pr__nfet_01v8 m.xdut.xmstu.msky130_fd_pr__nfet_01v8 : vgs vth vdsat vds id gm
+show m.xdut.xm1r.msky130_fd_pr__nfet_01v8_lvt m.xdut.xm2r.msky130_fd_pr__nfet_01v8_lvt m.xdut.xm3ra.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmtr.msky130_fd_pr__nfet_01v8_lvt : vgs vth vdsat vds id gm
+show m.xdut.xmpn.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpnc.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpd.msky130_fd_pr__pfet_01v8_lvt m.xdut.xmpdc.msky130_fd_pr__pfet_01v8_lvt : vgs vth vdsat vds id
+show m.xdut.xmcr.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmurt0.msky130_fd_pr__nfet_01v8 m.xdut.xmc4.msky130_fd_pr__nfet_01v8_lvt m.xdut.xmut4_0.msky130_fd_pr__nfet_01v8 m.xdut.xmub4000.msky130_fd_pr__nfet_01v8 : vgs vth vdsat vds id gm gds
+show q : ic ib ie
 let idiff = @m.xdut.xm1r.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xm2r.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xm3ra.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xm3rb.msky130_fd_pr__nfet_01v8_lvt[id]
-let vref = v(xdut.ra) - v(xdut.rb)
-let kr_est = idiff/(vref/2)^2
+let kr_est = idiff/(abr/2)^2
 let kr_ratio = kr_est/kk
-print idiff vref kr_est kr_ratio
+print idiff kr_est kr_ratio
 let idd0 = -i(vddc)
 print idd0
 dc vcode -31 31 1

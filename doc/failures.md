@@ -365,3 +365,86 @@ named beside them.
   zero-width counter.
 - Cause: the counter width was $clog2 of the longest wait, which is 0 for a wait of one cycle.
 - Fix: the width is $clog2 of the longest wait plus one.
+
+## 36. A replica transconductor behind the old vref left the step with Vz's spread
+
+- Seen: with the replica transconductor driven by the old vref (a zero-tempco lvt Vgs times a
+  resistor ratio, 170 mV at tt), the step was 0.574 % FS at tt, 0.601 on ss, 0.545 at ff_hot and
+  0.534 at sf_cold (operating points of the macro at 27 C, 1.8 V on each corner's process, scratch
+  deck, extracted core).
+- Cause: the replica takes G out of the ratio, so what is left is (V0/vfs)^2, and V0 carried the
+  lvt Vgs's process spread (165 to 175 mV). The residual after V0 was within 1 %.
+- Fix: V0 comes from a current-mode bandgap whose branch current runs down the replica's input
+  string, so V0 is a ratio of like segments times VBE and VT*ln 24 (doc/blocks/trimdac.md).
+
+## 37. The bandgap settled in a low state with both PNPs nearly off
+
+- Seen: the first bandgap, with a start-up that let go once a copy of the branch current exceeded
+  a 0.17 uA sink, came up at tt with 0.97 uA a branch, na at 0.47 V and V0 at 59 mV, and at ff_hot
+  with V0 at 34 mV (same scratch deck).
+- Cause: below about 0.6 V the PNPs carry nA, R2A and R2B carry equal currents, and na = nb holds
+  at any current. The loop has no gain there, and a few hundred uV of the OTA's own offset keep it.
+- Fix: the start-up compares a copy of half the branch current, turned into a voltage by RK,
+  with an nfet_01v8's threshold, so it lets go only near 2 uA a branch, above the low state's
+  reach. MSTU, which pulls pg, is a regular-Vt device so that its leakage at 100 C is pA.
+
+## 38. A pfet_01v8 of W 0.42 / L 20 stopped ngspice on the ss corner
+
+- Seen: the start-up's first weak pull-up (pfet_01v8 W 0.42 / L 20, gate on VSS) ended every run
+  on ss with "Fatal: Pclm = -0.00102272 is not positive" in BSIM4 parameter checking.
+- Cause: the kit's bin for that size gives a negative Pclm at the ss corner.
+- Fix: the pull-up is now MSTP, a pfet_01v8_lvt W 1 / L 4 mirror of a 0.17 uA copy of vbn.
+
+## 39. The replica squarer near M2's cut-off spread the step over the corners
+
+- Seen: with V0 at 172 mV the replica squarer saw v = 111 mV against the squarer's 94 mV at full
+  scale, and the step spread from 0.444 (ff_hot) to 0.456 % FS (ss), where the transconductor
+  replica alone tracked within 0.3 % (scratch deck). At V0 = 129 mV tt, ss and ff_hot agreed within
+  0.2 %.
+- Cause: at v/Vov0 near 0.75 M2 of the replica is almost off and its output falls below K*v^2 by
+  7 %, by an amount that follows Vov0 and so the corner.
+- Fix: V0 = 147 mV, so the replica squares the same v as the squarer at full scale (96 against
+  94 mV) and both sit equally close to cut-off. The step is set by the replica squarer's W/L.
+
+## 40. A cascode shared by a bit put 6 % into the 15 to 16 carry
+
+- Seen: with longer unit stacks (sigma(I) 0.3 %) the carry step still had a sigma of 2.7 % of a
+  step and one seed 6.2 % (scratch mismatch run at tt, 12 seeds); the bits' weights were off by up
+  to 0.46 %, far above 0.3 %/sqrt(16) for bit 4.
+- Cause: each bit's cascode was m copies of W 0.42 / L 1, which share one mismatch draw (8.5 mV),
+  and the stack's output conductance carries that into the whole bit.
+- Fix: one cascode device a bit at the bit's full width (W 2 / L 0.5 a unit), which averages it:
+  carry sigma 1.5 to 1.9 % with six-device stacks and 2.6 to 2.8 % with the four-device stacks
+  that were kept (30 seeds each).
+
+## 41. The bandgap loop's first compensation gave 37 degrees
+
+- Seen: `signoff sim signoff/diasquare.toml stability -j 4` first stopped on "T at 1 kHz is 42.29 dB
+  at -18.4 deg: not a negative loop with gain", then, read from 1 Hz, gave 36.8 (sf_cold) to 50.1
+  degrees with CC 10 x 10 um and the OTA pair at W 40 / L 10.
+- Cause: the gates of four large PMOS on pg put the dominant pole below 1 kHz, and the OTA's
+  mirror and its input gates at nb (about 90 kOhm) put the next poles near 1 MHz, only twice the
+  unity gain.
+- Fix: the bench sweeps from 1 Hz and reads its low-frequency figures there; CC is 60 x 60 um and
+  the pair W 80 / L 5 (the same area, a lower Vgs that also keeps MTO saturated at 100 C):
+  56.5 to 63.9 degrees.
+
+## 42. The power and headroom posts could not name the DAC's longer devices
+
+- Seen: both posts stopped on "m.xdut.xdac.xmub4_15_ names 5 devices of the netlist".
+- Cause: ngspice's show cuts a device's name after 21 characters, so MUB4_15_0 to MUB4_15_4 read
+  alike.
+- Fix: the stacks' lower devices are named MUB4150 and MURB270, unique within the cut.
+
+## 43. The start-up let go inside the low state at 1.62 V, -20 C on two seeds
+
+- Seen: the trim bench on 30 seeds (`signoff sim signoff/diasquare.toml trim -j 4`) gave an
+  offset held of 2.94 % FS on sf_cold sample 13 at 1.62 V, -20 C, where every other held figure was
+  at most 0.69. Its bandgap sat at na = 0.53 V with st at 0.50 V: the start-up half on. A rerun of
+  every held deck of the 150 samples flagged sample 29 of sf_cold too (st at 0.09 V).
+- Cause: at -20 C the PNPs need a higher VBE, so the low state reaches about 1.3 uA a branch, and
+  with RK at 1 MOhm the start-up let go at about that current on the slow nfet's threshold.
+- Fix: RK 0.75 MOhm (two W 0.35 / L 360), so the start-up holds on to about 1.7 uA a branch and
+  sk still sits 0.15 V above the threshold when the bandgap runs. All 750 held and code-0 decks of
+  that run then came up with st under 4 mV, and with -4 to +6 mV of offset forced on the OTA at
+  every corner and at -20, 27 and 100 C the bandgap still came up (scratch decks).
