@@ -115,6 +115,8 @@ current 2.8 % high and the macro's FS 1.4 % low, with a carry of 1.03), and seed
 (sample 21: the 15 to 16 step 1.086 of its own mean). Within a seed the largest step is at most 1.09
 of that seed's mean (median 1.02); the first cut reached 1.10.
 
+![Transfer in % of each corner's FS, sample 1 of the trim run above: the five corners lie on one line](trimdac_transfer.png)
+
 Without mismatch (`signoff sim signoff/diasquare.toml trim --samples 0 -j 4 --out
 build/signoff/trim0`) the step is 0.435 % FS at tt, 0.436 on ss, 0.434 at ff_hot and 0.430 at
 sf_cold. The residue at sf_cold is the replica transconductor's G, which sits 0.5 % under its
