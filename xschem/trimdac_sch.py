@@ -108,7 +108,7 @@ text("Bandgap, current mode. MBA+MBAC and MBB+MBBC (pfet_01v8_lvt, two W 16 / L 
      "temperature. 24 : 1 rather than 8 : 1 gives 82 mV of dVBE, so the OTA's offset and the branch mismatch weigh 1.5 x less.\n"
      "RS3..6 lift rb so that the replica's common mode is 0.95 V at tt (0.81 V at 100 C keeps its tails saturated).\n"
      "RSD, one segment as long as RS0..6, gives MBBC the Vds of MBAC. The sources' W/L 0.5 holds Vov near 0.3 V: MBAC keeps\n"
-     "0.25 V of margin at 1.62 V, -20 C; their area holds the branch mismatch, which enters V0 about one for one, to 0.4 %.", xa-50, ya-420)
+     "0.21 V of margin at 1.62 V, -20 C; their area holds the branch mismatch, which enters V0 about one for one, to 0.4 %.", xa-50, ya-420)
 
 # OTA: NMOS pair, PMOS mirror with its diode on the nb side, so pg rises with nb - na
 mos('nfet_01v8_lvt', 'MIA', xa+600, ya+1300, 'pg', 'na', 'ot', 'VSS', P_['wi'], P_['li'])
@@ -120,7 +120,7 @@ mos('pfet_01v8_lvt', 'MLBC', xa+800, ya+1150, 'om', 'om', 'lbs', 'VDD', P_['wl']
 mos('nfet_01v8_lvt', 'MTO', xa+700, ya+1450, 'ot', 'vbn', 'VSS', 'VSS', P_['wto'], P_['lto'])
 cap('CC', xa+1000, ya+1150, 'VDD', 'pg', P_['wcc'])
 text("OTA: MIA, MIB nfet_01v8_lvt W 80 / L 5 (400 um2, sigma(Vt) 0.27 mV) in weak inversion at 0.96 uA each. W/L 16 keeps\n"
-     "their Vgs low enough that the tail MTO (lvt W 1 / L 1 on vbn, 1.9 uA) stays saturated with na near 0.5 V at 100 C.\n"
+     "their Vgs low enough that the tail MTO (lvt W 1 / L 1 on vbn, 1.9 uA) stays saturated with na near 0.54 V at 100 C.\n"
      "MLA+MLAC, MLB+MLBC: pfet_01v8_lvt, two W 8 / L 16 in series, W/L 0.25: their gm is a fifth of the pair's, so their\n"
      "mismatch enters at a fifth. CC: MIM 60 x 60 um from pg to VDD, the dominant pole. The mirror and the pair's gate\n"
      "capacitance at nb (about 90 kOhm) put the next poles near 1 MHz, so the unity gain is held at 0.14 to 0.25 MHz.", xa+550, ya+1520)
@@ -137,9 +137,9 @@ mos('pfet_01v8_lvt', 'MSTP', xa+1500, ya+1000, 'st', 'sm', 'VDD', 'VDD', P_['wsm
 mos('nfet_01v8', 'MSTU', xa+1900, ya+1150, 'pg', 'st', 'VSS', 'VSS', P_['wsu'], P_['lsu'])
 text("Start-up. Besides zero, the loop has a low state in which both PNPs are nearly off and R2A, R2B carry equal currents, so\n"
      "na = nb at any small I and the OTA's own offset holds it (seen at 0.97 uA with na at 0.47 V). MSTK (W 4 / L 16) copies\n"
-     "half of I into RK0..1 (W 0.35 / L 480, about 0.9 MOhm): sk sits near 1.2 V when the bandgap runs and under 0.55 V in the\n"
-     "low state. MSTD (nfet_01v8, Vt 0.55 to 0.75 V) then holds st low against MSTP's 0.17 uA (MSTB on vbn into MSTM); in the\n"
-     "low state st rises and MSTU pulls pg down until the PNPs conduct. MSTU is a regular-Vt W 0.42 / L 2 so that its leakage\n"
+     "half of I into RK0..1 (W 0.35 / L 360, about 0.75 MOhm): sk sits at 0.88 to 0.93 V when the bandgap runs, and the\n"
+     "start-up lets go only near 1.7 uA a branch, above the low state's reach (about 1.3 uA at -20 C). MSTD (nfet_01v8) then\n"
+     "holds st low against MSTP's 0.14 to 0.20 uA (MSTB on vbn into MSTM); below that, st rises and MSTU pulls pg down. MSTU is a regular-Vt W 0.42 / L 2 so that its leakage\n"
      "into pg, an OTA output, stays in the pA at 100 C.", xa+1250, ya+720)
 
 # ---- replica transconductor --------------------------------------------------------------------
@@ -174,7 +174,7 @@ mos('nfet_01v8_lvt', 'M3RB', x1+450, y1+200, 'dnr', 'cmr', 'sr', 'sr', P_['wr'],
 mos('nfet_01v8_lvt', 'MTR', x1+225, y1+320, 'sr', 'vbsq', 'VSS', 'VSS', P_['wtr'], P_['lr'])
 text("M1R, M2R, M3RA, M3RB: replica squarer, nfet_01v8_lvt W 35.3 / L 18, bodies on the source as in the squarer. W/L 1.96\n"
      "against the squarer's 8 (K_r = 0.245 K) sets the step: 0.435 % FS at tt. 635 um2 each (sigma(Vt) 0.22 mV): the\n"
-     "replica squarer's share of the step's part-to-part sigma is about 0.6 %. MTR: W 70.6 / L 18 on vbsq, twice M1R as MT is\n"
+     "replica squarer's share of the step's part-to-part sigma is about 0.8 %. MTR: W 70.6 / L 18 on vbsq, twice M1R as MT is\n"
      "twice M1, so the replica runs at the squarer's Vov0 (26 uA at tt). Its gates see ar, br and the tap cmr, so it squares\n"
      "the same v as the squarer at full scale (96 against 94 mV): both sit equally near M2's cut-off, over every corner.", x1-50, y1+380)
 
@@ -219,13 +219,13 @@ for i in range(5):
             mos('nfet_01v8', f'MUB{i}{j:02d}{k}', xx, yb+160+100*k, stack[k+1], 'gu', stack[k+2], 'VSS', P_['wu'], P_['lu'])
     text(f"bit {i}: {n} unit stack(s) under cascode MC{i} (lvt W {P_['wc']*n} / L {P_['lc']}); MSP{i} passes to sn when trim{i} = 1, else MSD{i} dumps to VDD", x3-300, yb-200)
 text("Unit stack MUT/MUB: four nfet_01v8 W 0.5 / L 20 in series (W 0.5 / L 80, 40 um2; L 20 is the kit's longest bin):\n"
-     "74 nA at tt (50 to 93 nA over the corners), sigma(I)/I about 0.42 % (twice the two-device stack's length halves it,\n"
-     "since sigma(Vt)/Vov goes as 1/L at a given current): the 15 -> 16 carry's sigma is about 2.5 % of a step.\n"
+     "74 nA at tt (48 to 93 nA over the corners). Twice the two-device stack's length halves sigma(I)/I, since\n"
+     "sigma(Vt)/Vov goes as 1/L at a given current: the 15 -> 16 carry's sigma is 3.1 % of a step (dac_probe, 30 samples).\n"
      "Separate instances, 1-2-4-8-16, so each unit draws its own mismatch; names stay short because show cuts them.\n"
      "MC0..4: one nfet_01v8_lvt a bit, W 2 / L 0.5 per unit, at vbnc. A shared cascode with m copies carries one mismatch\n"
      "draw (8.5 mV at W 0.42 / L 1) into a whole bit through the stack's output conductance, which gave carry steps 6 %\n"
      "off; one device of the bit's full width averages it. W/L 4 a unit puts the stack's top c near 0.45 V, so MUT keeps\n"
-     "60 mV over Vdsat at 1.62 V, -20 C. The larger drains sit behind MSP and MSN, which isolate them from outp and outn.\n"
+     "118 mV over Vdsat at 1.62 V, -20 C. The larger drains sit behind MSP and MSN, which isolate them from outp and outn.\n"
      "MSP/MSD: nfet_01v8_lvt W 1 / L 0.5 switches. On (gate VDD) they follow to d = VDD - Vt, 0.8 V or more at 1.62 V,\n"
      "still 0.3 V above the cascode source; off (gate 0, source at 0.8 V or more) Vgs is below -0.8 V: pA leakage.\n"
      "MSN, MSPO: the shared sign switches (W 2 / L 0.5, up to 31 ILSB): trim5 = 0 joins sn to outn, 1 to outp.", x3-300, y3+2450)

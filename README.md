@@ -5,9 +5,10 @@ the error-times-data correlator of the LMS equalizer loop in a 100BASE-TX PHY. I
 Vout = k·x·y from two differential inputs of up to ±150 mV about 0.9 V by the quarter-square
 technique: two transconductors make G·(x + y) and G·(x − y), two saturation-MOS squarers square
 them, and a resistive load subtracts the squares. Its main figure is the residual output offset
-after production trim, so it ships with a 6-bit sign-magnitude current trim DAC, whose unit comes
-from a replica squarer so that the trim tracks gain over temperature, and with the production
-procedure that sets the code (`make trim`). A small synthesisable controller,
+after production trim, so it ships with a 6-bit sign-magnitude current trim DAC and with the
+production procedure that sets the code (`make trim`). The DAC's unit is a fixed fraction of a
+miniature of the signal path (a replica transconductor and a replica squarer, driven from a bandgap),
+so the step is the same fraction of full scale at every corner and tracks it over temperature. A small synthesisable controller,
 `rtl/trim_ctrl.sv`, drives the trim pins: from reset it passes the production code through, and on
 request it runs the same search on chip with a clocked comparator ([doc/logic.md](doc/logic.md)).
 A Python model of the macro's equations, fitted from block runs, serves records too long for
