@@ -19,8 +19,8 @@ module trim_ctrl (
 );
 
   // Cycles from a code step to the strobe. The slowest settling of a code step to a quarter LSB
-  // is 34.1 ns, for 31 to 0 at ss_hot (extracted core, dac_settle on the circuit of c1047da). Four
-  // times that, plus one 8 ns cycle for the comparator's decision, is 144.3 ns, so 19 cycles.
+  // is 35.0 ns, for 31 to 0 at ss_hot (extracted core, dac_settle with the bandgap DAC of b0e07ad).
+  // Four times that, plus one 8 ns cycle for the comparator's decision, is 148 ns, so 19 cycles.
   localparam int unsigned NS = 19;
 
   // auto-zero cycles, which also cover the park and the step to code 0

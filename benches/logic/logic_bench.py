@@ -20,7 +20,7 @@ CASES = 600
 CLOCK_NS = 8.0
 
 # slowest settling of a code step to a quarter LSB (31 to 0 at ss_hot, extracted core, dac_settle)
-SETTLE_NS = 34.1
+SETTLE_NS = 35.0
 
 # model's spread over the corners
 FS_MV = (22.0, 48.0)

@@ -85,7 +85,10 @@ tail. ss_cold, which the plan assumed to be the slowest, is one of the fastest. 
 depends on where the final level is read: with 500 ns a step ss_hot gave 33.2 ns, and a 2 µs run of
 the 31 to 0 step alone gave 34.5 ns.
 
-So NS = ceil((4 × 34.1 + 8) / 8) = 19 cycles (152 ns), which also covers the 34.5 ns figure. The
+So NS = ceil((4 × 34.1 + 8) / 8) = 19 cycles (152 ns), which also covers the 34.5 ns figure. With
+the bandgap DAC (commit b0e07ad) the 31 to 0 step at ss_hot settles in 35.0 ns (`signoff sim
+signoff/diasquare.toml dac_settle --corner ss_hot`, extracted core), and 4 × 35.0 + 8 = 148 ns still
+fits in the 19 cycles. The bench's comparator now waits 35.0 ns, which is still 5 cycles. The
 8 ns is the budget for the comparator's decision (preamplifier and latch), one cycle. The auto-zero
 gets the same 19 cycles, and they also cover the park of the inputs and the step to code 0. After the
 strobe the latch must resolve within its own cycle, and two more cycles pass through the cmp
