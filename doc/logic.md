@@ -118,7 +118,7 @@ draws. The table is written in integer nV, so the bench and the search add exact
 numbers.
 
 The bench's comparator takes Vout from the table at the present code plus that decision's noise,
-but only once 34.1 ns (5 cycles) have passed since the last code step or park. A strobe before that
+but only once 35.0 ns (5 cycles) have passed since the last code step or park. A strobe before that
 decides at random, as does a seventh decision in one calibration, which also counts as a failure. The latch output is random for 3 ns after the
 strobe and during the auto-zero. So a wait that is too short for the DAC fails the bench, which is
 what the logic fault tests.
