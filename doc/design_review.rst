@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan went through three reviews: R1 to R11 before the first cut, R12 to R19 (with the case
-on the transconductors' swing) after it, and a third from R20 on, on the drawn core and the plan of
-the model and the logic. Each finding below has its failing case, its severity,
+The plan went through four reviews: R1 to R11 before the first cut, R12 to R19 (with the case
+on the transconductors' swing) after it, a third from R20 on, on the drawn core and the plan of
+the model and the logic, and a fourth from R27 on, on the plan beyond the specification (margin,
+the comparator and the self-calibration). Each finding below has its failing case, its severity,
 the fix or the reason for none, the test or run that covers it, and the result now.
 
 Unless a row says otherwise, "CI" is the run of ``.ci/run`` on a clean clone with an empty HOME at
@@ -246,3 +247,51 @@ check is missing), low (a stretch row or cost only).
      - the logic bench's pin-move, restart and reset cases
      - CI: 0 failures over the 180 restart and 180 mid-calibration reset cases and the pin
        moves before the first cal_start and after each result
+   * - R27
+     - The self-calibration's residual had no noise term: with 40 fF of wire the output node alone puts
+       about 181 uV rms on Vout at 100 C (2.4 LSB at ff_hot), and one strobe a bit reads it
+     - high
+     - the residual is budgeted at each corner's own conditions as the step, the comparator's offset
+       and three sigma of the decision noise from .noise through the comparator's bandwidth; each
+       bit gets enough independent looks to bring that noise under a tenth of a step
+     - the comparator's block bench and the closed-loop bench ``selfcal`` (rows selfcal_offset and
+       selfcal_code), at tt and the hot corners
+     - not built yet: the comparator and the closed loop are the next step. Note for its estimate:
+       the tap capacitor of this step (failure 36) moves the tap's noise corner from about 4 to
+       10 MHz, so the output noise at rest that the comparator integrates must be read again from
+       .noise on this netlist
+   * - R28
+     - A largest step under 0.45 % FS cannot give four untrimmed sigma on ss: the range is at most 31
+       largest steps, and the step spread over the corners (0.32 % FS at ff_hot against 0.40 on ss)
+       and over the units leaves the largest step 10 % above the mean
+     - medium
+     - the DAC's unit is now a fixed fraction of a miniature of the signal path: a 1/30 replica of
+       the transconductor, driven by a bandgap-derived V0, ahead of the replica squarer, so G and the
+       reference's process spread drop out; four-device unit stacks and one full-width cascode a bit
+       (failures 38 to 45). Rows trim_coverage (tt, ff_hot, sf_cold) and trim_coverage_ss (ss,
+       stretch, pending) hold the sigma of the signed offset over the range at 0.25 or less
+     - the trim bench's ``offset_over_range`` on 30 seeds a corner (rows trim_coverage and
+       trim_coverage_ss); ``benches/trim_coverage.py`` on the same run
+     - CI at 8c9e90a: mean step 0.429 to 0.435 % FS at every corner, largest 0.468, smallest 0.396;
+       range over sigma 4.31 (tt), 4.76 (ff_hot), 4.10 (sf_cold), met (0.235, 0.213, 0.248); 3.92 on
+       ss (0.258), short and pending, as the finding foresaw
+   * - R29
+     - One auto-zero per calibration holds its correction for 1.03 us at 100 C: a leakage mismatch
+       of 1 nA on output offset storage then needs A·Cs of 94 pF to stay within a fifth of the
+       offset budget, and the single az freezes one noise sample for all six decisions
+     - medium
+     - trim_ctrl asserts az in the first part of every settle window and releases it a few cycles
+       before each strobe, so a correction is held for a few cycles and each decision gets its own
+     - the logic bench with az in every window, and the comparator's offset bench with trim_ctrl's
+       hold time at ff_hot
+     - not built yet: the comparator, its offset bench and trim_ctrl's az in every window are the
+       next step
+   * - R31
+     - A kickback budget on Vout cannot fail: the output settles with RL·C = 0.64 ns and the next
+       strobe comes over 150 ns after any edge
+     - low
+     - the comparator's budget bounds the input-referred error of the decision in progress for a
+       quarter-LSB input; the injection at az release is counted in the residual offset on 30 seeds;
+       kickback on Vout is printed, not bounded
+     - the comparator's block bench
+     - not built yet: the comparator is the next step
