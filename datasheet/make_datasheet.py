@@ -282,7 +282,10 @@ class Sheet:
 
     def coverage(self):
         lines = []
-        for label, folder in (("schematic", self.runs.schematic), ("extracted", self.runs.macro)):
+        runs = [("extracted", self.runs.macro)]
+        if "trim" in self.runs.schematic_benches:
+            runs.insert(0, ("schematic", self.runs.schematic))
+        for label, folder in runs:
             found = trim_runs.results(folder)
             for corner, items in found.items():
                 got = [read_values(Path(r["folder"]) / "command.log", ["offset_before_pct", "range_pct"], folder.label)

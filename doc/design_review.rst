@@ -187,10 +187,11 @@ check is missing), low (a stretch row or cost only).
      - ``make datasheet``: the ac bench at ss_hot on the extracted core with ``--at cload`` (200, 250,
        300 fF) and ``--at rsrc`` (250 to 1000 Ohm), each point's load and source read back from the
        instances by the ac_curves bench
-     - sweep run of make datasheet at 3914a43 (the datasheet's): 101.5 MHz at 200 fF and 500 Ohm; 107.0 at 250 Ohm,
-       94.7 at 750 Ohm and 87.6 at 1 kOhm (200 fF); 97.2 and 93.0 MHz at 500 Ohm with 250 and 300 fF;
-       81.7 MHz at 300 fF and 1 kOhm. The limit holds at 200 fF up to 500 Ohm and at 250 fF with 250 Ohm, and at no
-       other point
+     - sweep run of make datasheet at 3914a43: 101.5 MHz at 200 fF and 500 Ohm, 97.2 with 250 fF,
+       96.1 with 700 Ohm. After this step's tap capacitor and 40 fF of wire (sweep run at ae4a317,
+       extracted core): 115.0 MHz at 200 fF and 500 Ohm, 110.0 with 250 fF, 105.1 with 300 fF, 121.8
+       with 250 Ohm and 98.7 with 1 kOhm. The limit now holds at every point of the table but 1 kOhm
+       and 300 fF with 750 Ohm
    * - R22
      - The planned model gave the squarer K·v² alone and took the cubic term from the transconductor,
        so it missed the tt grid's -6 % cubic error at (150, 150) mV by several % FS; an x sweep with

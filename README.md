@@ -38,29 +38,38 @@ Limits are the specification's. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 
 source on every input pin and 200 fF on each output. Trimmed figures are trimmed at 27 C and 1.8 V
 on each corner's process and each of 30 fixed mismatch seeds.
 
-The "extracted core" column is the CI run on a clean clone with an empty HOME at commit 4bc5837
-(`.ci/run`, 801 s on 8 cores: SIGNOFF PASS for both configurations). There the core is its
-extracted layout and the other blocks are schematics. The "schematic" column is `make
-schematic-run` at commit 623156a, the same circuit
-(`signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability trim --schematic`),
-which draws its own 30 mismatch seeds. The "model" column is the model bench at tt in the same CI
-run, whose parameters come from block runs on the extracted core. It has a figure only where the
-model computes the row's quantity, and it has no mismatch.
+The "extracted core" column is the CI run on a clean clone with an empty HOME at commit 8c9e90a
+(`.ci/run`, 1742 s on 8 cores shared with a 100-seed trim run: SIGNOFF PASS for both configurations).
+There the core is its extracted layout and the other blocks are schematics. The "schematic" column
+is `signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability --schematic` at
+commit ae4a317, the same circuit. The trim bench was not rerun on the schematic in this step, so the
+trimmed rows have no schematic figure here. The "model" column is the model bench at tt (`make
+model` at ae4a317), whose parameters come from block runs on the extracted core. It has a figure
+only where the model computes the row's quantity, and it has no mismatch. The margin is the
+extracted figure's distance from its limit.
 
-| figure (specification row) | limit | model | schematic | extracted core | where | met |
-|---|---|---|---|---|---|---|
-| offset after trim (offset_trimmed) | ≤ 0.75 % FS | no figure | 0.38 | 0.40 | worst on ss, 5 corners × 30 seeds | yes |
-| offset, code held over 1.62/1.98 V × −20/100 C (offset_held) | ≤ 2 % FS | no figure | 0.56 | 0.44 | 5 corners × 30 seeds | yes |
-| largest trim step (trim_step) | ≤ 0.5 % FS | no figure | 0.448 | 0.443 | worst on ss | yes |
-| smallest trim step (trim_monotonic) | ≥ 0 | no figure | 0.278 | 0.274 | worst on ff_hot | yes |
-| untrimmed offset over trim range (trim_range) | ≤ 1 | no figure | 0.90 | 0.74 | worst on sf_cold | yes |
-| feedthrough after trim, mean + 3σ (feedthrough) | ≤ 4 % FS | 0.00 at tt, no mismatch | 3.27 | 3.17 | tt, 30 seeds | yes |
-| nonlinearity, 9 × 9 grid (nonlinearity) | ≤ 3 % FS | 1.75 at tt | 1.26 to 2.21 | 1.25 to 2.19 | worst at ff_hot | yes |
-| product bandwidth (bandwidth, core_bandwidth) | ≥ 100 MHz | 115.9 at tt, x driven | 109.9 to 124.0 | 101.5 to 115.3 | least at ss_hot | yes |
-| power (power) | ≤ 1.6 mW | no figure | 1.538 | 1.541 | tt | yes |
-| model against transistors (model_error) | ≤ 1 % FS | 0.28 | not run | 0.28 (model against the extracted core) | tt | yes |
-| input-referred noise at 10 MHz (noise, stretch) | ≤ 40 nV/√Hz | 59.1 at tt | 45.1 to 91.7 | 44.7 to 91.0 | worst at ss_hot | no |
-| untrimmed offset σ (untrimmed_sigma, stretch) | ≤ 2 % FS | no figure | 3.38 to 4.12 | 2.86 to 3.48 | worst on ss | no |
+| figure (specification row) | limit | model | schematic | extracted core | margin | where | met |
+|---|---|---|---|---|---|---|---|
+| offset after trim (offset_trimmed) | ≤ 0.75 % FS | no figure | not rerun | 0.43 | 0.32 | worst at tt, 5 corners × 30 seeds | yes |
+| offset, code held over 1.62/1.98 V × −20/100 C (offset_held) | ≤ 2 % FS | no figure | not rerun | 0.69 | 1.31 | 5 corners × 30 seeds | yes |
+| largest trim step (trim_step) | ≤ 0.5 % FS | no figure | not rerun | 0.468 | 0.032 | worst on ss | yes |
+| smallest trim step (trim_monotonic) | ≥ 0 | no figure | not rerun | 0.396 | 0.396 | worst at sf_cold | yes |
+| untrimmed offset over trim range (trim_range) | ≤ 1 | no figure | not rerun | 0.67 | 0.33 | worst on ss | yes |
+| feedthrough after trim, mean + 3σ (feedthrough) | ≤ 4 % FS | 0.00 at tt, no mismatch | not rerun | 3.14 | 0.86 | tt, 30 seeds | yes |
+| nonlinearity, 9 × 9 grid (nonlinearity) | ≤ 3 % FS | 1.75 at tt | 1.26 to 2.21 | 1.25 to 2.19 | 0.81 | worst at ff_hot | yes |
+| product bandwidth (bandwidth, core_bandwidth) | ≥ 100 MHz | 119.0 at tt, x driven | 124.2 to 142.8 | 115.0 to 131.4 | 15.0 | least at ss_hot | yes |
+| power (power) | ≤ 1.6 mW | no figure | 1.530 | 1.533 | 0.067 | tt | yes |
+| model against transistors (model_error) | ≤ 1 % FS | 0.28 | not run | 0.28 (model against the extracted core) | 0.72 | tt | yes |
+| input-referred noise at 10 MHz (noise, stretch) | ≤ 40 nV/√Hz | 89.7 at tt | 65.7 to 128.3 | 64.1 to 125.8 | −85.8 | worst at ss_hot | no |
+| untrimmed offset σ (untrimmed_sigma, stretch) | ≤ 2 % FS | no figure | not rerun | 2.82 to 3.43 | −1.43 | worst on ss | no |
+
+The project's own rows of this step hold in the same CI run. With 40 fF of wire on each output
+(the self-calibration comparator's input and the top level's wiring, budgeted ahead of them) the
+bandwidth is 115.0 MHz at ss_hot against the 110 MHz of bandwidth_margin. The trim range covers
+4.31 untrimmed σ at tt, 4.76 at ff_hot and 4.10 at sf_cold (trim_coverage: σ of the signed offset
+over the range 0.235, 0.213 and 0.248 against 0.25). On ss it covers 3.92 σ (0.258), which
+trim_coverage_ss prints and signoff/pending lists: four σ there needs a mean step of 0.443 % FS,
+and the largest step already sits at 1.08 times the mean.
 
 The trim logic's rows are met in the same CI run:
 
@@ -86,11 +95,11 @@ output load and the source resistance, and the correlator bias (`make datasheet`
 
 The rows that show the whole circuit working are met in the CI run: the grid error at tt
 (typical_multiplies) is 1.70 % FS, the macro reaches its operating point from a supply ramp at
-every corner (startup, within 1.1e-5 mV), the trim DAC's vref loop has 59.4 to 64.5 degrees of phase
-margin (vref_loop_stable) and the bias block's vbsq loop 89.3 to 90.1 degrees (vbsq_loop_stable).
-The project's own rows hold too: the least Vds − Vdsat of the devices held in saturation is 57.2 mV
-(sf_cold, headroom), and the diode loads are steered at most 72.7 % at the grid's corners
-(load_swing).
+every corner (startup, within 1.1e-5 mV), the trim DAC's bandgap loop has 56.5 to 63.9 degrees of
+phase margin (vref_loop_stable) and the bias block's vbsq loop 91.1 to 94.7 degrees
+(vbsq_loop_stable). The project's own rows hold too: the least Vds − Vdsat of the devices held in
+saturation is 47.9 mV (sf_cold, a replica pair of the DAC, headroom), and the diode loads are
+steered at most 72.7 % at the grid's corners (load_swing).
 
 Other figures of the CI run, extracted core:
 
@@ -98,23 +107,27 @@ Other figures of the CI run, extracted core:
 |---|---|---|---|---|---|
 | full scale FS (mV) | 34.3 | 47.8 | 25.9 | 22.2 | 46.7 |
 | k (1/V) | 1.55 | 2.16 | 1.17 | 1.01 | 2.11 |
-| a/b pole (MHz) | 136 | 146 | 129 | 126 | 151 |
+| a/b pole (MHz) | 137 | 146 | 130 | 126 | 151 |
 | input capacitance per pin (fF) | 983 | 1000 | 966 | 964 | 1002 |
-| response step above the tap's pole (dB) | 3.4 | 4.0 | 3.3 | 2.6 | 3.8 |
-| trim range over untrimmed σ | 3.51 | 3.58 | 3.58 | 3.44 | 3.43 |
+| response step above the tap's pole (dB) | 1.6 | 2.7 | 1.7 | 0.8 | 2.5 |
+| mean trim step at the trim point (% FS) | 0.434 | 0.435 | 0.435 | 0.433 | 0.429 |
+| trim range over untrimmed σ | 4.31 | 3.92 | 3.92 | 4.76 | 4.10 |
 
 The step is the common-mode tap's high-pass term, which leaves the correlator's mean alone; the
-bandwidth is taken 3 dB below its plateau. Supply current at tt is 856 uA: bias with the reference
-52.7 uA, each transconductor 280.1 uA, each squarer 95.3 uA, the trim DAC 52.4 uA.
+bandwidth is taken 3 dB below its plateau. With the tap's 1.07 pF the step meets the pull of M3's
+gate capacitance near the a/b pole, so the response stays nearly flat to it. Supply current at tt
+is 851.6 uA: bias with the reference 52.7 uA, each transconductor 280.1 uA, each squarer 95.3 uA,
+the trim DAC 48.1 uA.
 
-Trim coverage falls short of the 4σ that production wants. On 30 seeds a corner the range is 3.4 to
-3.6 untrimmed σ (0.04 to 0.07 % of parts outside, a normal estimate); two sets of 100 seeds at tt
-(schematic) give 2.99 and 3.57 σ, that is 0.29 and 0.04 % outside
-(`python3 benches/trim_coverage.py RUN/spec/trim`). The remaining route is a tighter spread of the
-trim step over the corners (0.32 % FS at ff_hot against 0.40 % FS on ss). At the six crossings of
-supply, temperature and passives outside the locked corners every row holds
-([doc/crossings.md](doc/crossings.md), `make crossings`). Open items, each with its reason, are in
-[signoff/pending](signoff/pending), which CI prints.
+The trim step is now the same fraction of FS at every corner (0.429 to 0.435 % FS on average,
+0.396 to 0.468 over every step of every seed), because the DAC's unit is a fixed fraction of a
+replica transconductor and squarer driven from a bandgap ([doc/blocks/trimdac.md](doc/blocks/trimdac.md)).
+The range reaches four untrimmed σ everywhere but on ss. Per corner coverage comes from
+`python3 benches/trim_coverage.py RUN/spec/trim`. The feedthrough population was read once on 100
+seeds at tt outside CI (see the design review table, R30). The crossings of supply, temperature and
+passives outside the locked corners ([doc/crossings.md](doc/crossings.md), `make crossings`) were
+run on the circuit before this step's tap capacitor and DAC, and have not been rerun since. Open
+items, each with its reason, are in [signoff/pending](signoff/pending), which CI prints.
 
 ## Signal interface
 

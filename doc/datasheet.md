@@ -35,23 +35,23 @@ their corners.
 
 | Row | Limit | Model | Schematic | Extracted | Margin | Worst at | Status | Runs |
 |---|---|---|---|---|---|---|---|---|
-| `offset_trimmed` | ≤ 0.75 % FS | none: the model does not trim | 0.382 | 0.402 | 0.348 | ss_cold, sample 29 | met | macro, schematic |
-| `offset_held` | ≤ 2 % FS | none: the model does not trim | 0.565 | 0.439 | 1.561 | ss_cold, sample 29 | met | macro, schematic |
-| `trim_step` | ≤ 0.5 % FS | none: the model prints no trim step | 0.448 | 0.443 | 0.057 | ss_cold, sample 18 | met | macro, schematic |
-| `trim_monotonic` | ≥ 0 % FS | none: the model prints no trim step | 0.278 | 0.274 | 0.274 | ff_hot, sample 17 | met | macro, schematic |
-| `trim_range` | ≤ 1 | none: the model has no mismatch | 0.904 | 0.736 | 0.264 | sf_cold, sample 11 | met | macro, schematic |
-| `feedthrough` | mean + 3σ ≤ 4 % FS | 0.000 (nominal part at tt: max of \|fx\|, \|fy\|, not mean + 3σ) | 3.269 | 3.166 | 0.834 | tt, 30 samples | met | macro, model, schematic |
+| `offset_trimmed` | ≤ 0.75 % FS | none: the model does not trim | not run on the schematic | 0.430 | 0.320 | tt, sample 2 | met | macro |
+| `offset_held` | ≤ 2 % FS | none: the model does not trim | not run on the schematic | 0.693 | 1.307 | ss_cold, sample 24 | met | macro |
+| `trim_step` | ≤ 0.5 % FS | none: the model prints no trim step | not run on the schematic | 0.468 | 0.032 | ss_cold, sample 14 | met | macro |
+| `trim_monotonic` | ≥ 0 % FS | none: the model prints no trim step | not run on the schematic | 0.396 | 0.396 | sf_cold, sample 7 | met | macro |
+| `trim_range` | ≤ 1 | none: the model has no mismatch | not run on the schematic | 0.671 | 0.329 | ss_cold, sample 24 | met | macro |
+| `feedthrough` | mean + 3σ ≤ 4 % FS | 0.000 (nominal part at tt: max of \|fx\|, \|fy\|, not mean + 3σ) | not run on the schematic | 3.139 | 0.861 | tt, 30 samples | met | macro, model |
 | `nonlinearity` | ≤ 3 % FS | 1.751 (tt only) | 2.214 | 2.188 | 0.812 | ff_hot | met | macro, model, schematic |
-| `bandwidth` | ≥ 100 MHz | 115.9 (tt only, x driven) | 109.9 | 101.5 | 1.510 | ss_hot | met | macro, model, schematic |
-| `power` | ≤ 1.6 mW | none: the model has no supply current | 1.538 | 1.541 | 0.059 | tt | met | macro, schematic |
+| `bandwidth` | ≥ 100 MHz | 119.0 (tt only, x driven) | 124.2 | 115.0 | 15.04 | ss_hot | met | macro, model, schematic |
+| `power` | ≤ 1.6 mW | none: the model has no supply current | 1.530 | 1.533 | 0.067 | tt | met | macro, schematic |
 | `model_error` | ≤ 1 % FS | 0.275 | not run on the schematic | 0.275 | 0.725 | tt | met | macro, model |
 | `typical_multiplies` | ≤ 3 % FS | 1.751 | 1.721 | 1.698 | 1.302 | tt | met | macro, model, schematic |
 | `startup` | ≤ 0.1 mV | none: the model has no start-up | 1.04e-05 | 1.04e-05 | 0.100 | ss_cold | met | macro, schematic |
-| `vref_loop_stable` | ≥ 45 deg | none: the model has no bias loops | 59.38 | 59.38 | 14.38 | ff_hot | met | macro, schematic |
-| `vbsq_loop_stable` | ≥ 45 deg | none: the model has no bias loops | 89.33 | 89.35 | 44.35 | sf_cold | met | macro, schematic |
-| `noise` (stretch) | ≤ 40 nV/rtHz | 59.06 (tt only) | 91.70 | 90.97 | -50.97 | ss_hot | missed (stretch, gates nothing) | macro, model, schematic |
-| `untrimmed_sigma` (stretch) | σ ≤ 2 % FS | none: the model has no mismatch | 4.117 | 3.481 | -1.481 | ss_cold, 30 samples | missed (stretch, gates nothing) | macro, schematic |
-| `core_bandwidth` | ≥ 100 MHz | 115.9 (tt only, x driven) | 109.9 | 101.5 | 1.510 | ss_hot | met | core, model, schematic |
+| `vref_loop_stable` | ≥ 45 deg | none: the model has no bias loops | 56.48 | 56.48 | 11.48 | sf_cold | met | macro, schematic |
+| `vbsq_loop_stable` | ≥ 45 deg | none: the model has no bias loops | 91.06 | 91.05 | 46.05 | ff_hot | met | macro, schematic |
+| `noise` (stretch) | ≤ 40 nV/rtHz | 89.74 (tt only) | 128.3 | 125.8 | -85.84 | ss_hot | missed (stretch, gates nothing) | macro, model, schematic |
+| `untrimmed_sigma` (stretch) | σ ≤ 2 % FS | none: the model has no mismatch | not run on the schematic | 3.434 | -1.434 | ss_cold, 30 samples | missed (stretch, gates nothing) | macro |
+| `core_bandwidth` | ≥ 100 MHz | 119.0 (tt only, x driven) | 124.2 | 115.0 | 15.04 | ss_hot | met | core, model, schematic |
 
 Note that the schematic figure of `core_bandwidth` is the schematic run's `bandwidth`, which is the
 same bench on the same netlist. The rows still pending in the sign-off run, with their reasons:
@@ -78,11 +78,14 @@ These rows stand as the macro's sign-off run prints them.
 
 | Row | What it bounds | Limit | Schematic | Extracted | Margin | Worst at | Status | Runs |
 |---|---|---|---|---|---|---|---|---|
-| `headroom` | Least Vds - Vdsat over every MOS of the macro, at rest and at the grid's four corners | ≥ 0 mV | 57.20 | 57.20 | 57.20 | sf_cold | met | macro, schematic |
+| `headroom` | Least Vds - Vdsat over every MOS of the macro, at rest and at the grid's four corners | ≥ 0 mV | 47.90 | 47.90 | 47.90 | sf_cold | met | macro, schematic |
+| `bandwidth_margin` | Product bandwidth 10 % above the specification's 100 MHz with 40 fF of wire on each output, for the self-calibration comparator's input and the top level's wiring still to come | ≥ 110 MHz | 124.2 | 115.0 | 5.037 | ss_hot | met | macro, schematic |
+| `trim_coverage` | Untrimmed offset over the trim range on its correcting side, signed: its sigma over the samples is at most 0.25, a range of four untrimmed sigma | σ ≤ 0.25 | not run on the schematic | 0.248 | 2.39e-03 | sf_cold, 30 samples | met | macro |
+| `trim_coverage_ss` (stretch) | Trim coverage as trim_coverage, on ss: four sigma there needs a mean step of 0.449 % FS, which the largest step's limit barely allows | σ ≤ 0.25 | not run on the schematic | 0.258 | -8.44e-03 | ss_cold, 30 samples | missed (stretch, gates nothing) | macro |
 | `load_swing` | Second review, case 1: at the grid's corners the diode loads stay short of cut-off: \|Ia - Ib\| / (Ia + Ib) of each transconductor | ≤ 80 % | 72.80 | 72.70 | 7.300 | sf_cold | met | macro, schematic |
 | `model_offset` | Systematic offset c of the model at code 0, from the block runs: the macro's rest output without mismatch | ≥ -1 mV and ≤ 1 mV | not run on the schematic | 0.000 | 1.000 | tt | met | macro |
-| `model_response` | Worst \|model H - macro ac\| for x driven, y at DC full scale, from 10 kHz to the macro's -3 dB bandwidth | ≤ 0.5 dB | not run on the schematic | 0.294 | 0.206 | tt | met | macro |
-| `model_noise` | Model's input-referred density at 10 MHz against the macro's .noise, y at +150 mV | ≥ -5 % and ≤ 5 % | not run on the schematic | -1.624 | 3.376 | tt | met | macro |
+| `model_response` | Worst \|model H - macro ac\| for x driven, y at DC full scale, from 10 kHz to the macro's -3 dB bandwidth | ≤ 0.5 dB | not run on the schematic | 0.342 | 0.158 | tt | met | macro |
+| `model_noise` | Model's input-referred density at 10 MHz against the macro's .noise, y at +150 mV | ≥ -5 % and ≤ 5 % | not run on the schematic | 2.00e-03 | 4.998 | tt | met | macro |
 
 ## DC transfer
 
@@ -101,13 +104,13 @@ quartic term and lowers the product towards the corners of the grid.
 | full scale FS (mV) | 34.27 | 47.84 | 25.95 | 22.19 | 46.75 |
 | gain k of the k·x·y + c fit (1/V) | 1.549 | 2.158 | 1.168 | 1.008 | 2.114 |
 | output offset at rest, code 0, no mismatch (mV) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| a/b node −3 dB from the source (MHz) | 136.2 | 146.1 | 129.2 | 125.9 | 150.9 |
-| step above the tap's pole (dB) | 3.45 | 4.02 | 3.27 | 2.65 | 3.84 |
-| bandwidth 3 dB below the 10 kHz gain (MHz) | 172.5 | 180.0 | 152.4 | 156.2 | 184.1 |
+| a/b node −3 dB from the source (MHz) | 136.6 | 146.4 | 129.5 | 126.2 | 151.2 |
+| step above the tap's pole (dB) | 1.60 | 2.71 | 1.68 | 0.78 | 2.48 |
+| bandwidth 3 dB below the 10 kHz gain (MHz) | 158.1 | 167.5 | 142.5 | 145.5 | 171.7 |
 | output common mode at rest (mV) | 1607 | 1372 | 1448 | 1862 | 1393 |
 | output common mode at (+150, +150) mV (mV) | 1607 | 1360 | 1447 | 1862 | 1384 |
 | VDD less the output common mode at rest (mV) | 193 | 248 | 172 | 118 | 227 |
-| noise at 10 MHz (nV/√Hz) | 60.0 | 44.7 | 91.0 | 87.3 | 45.1 |
+| noise at 10 MHz (nV/√Hz) | 89.7 | 64.1 | 125.8 | 122.4 | 64.9 |
 
 The output common mode is the mean of outp and outn, from the curves run, and the other figures
 are from the macro's sign-off run. The step is the common-mode tap's high-pass term on the product.
@@ -137,12 +140,12 @@ and source resistances. The specification's limit is 100 MHz, and "below" marks 
 
 | cload \ rsrc | 250 Ω | 500 Ω | 750 Ω | 1000 Ω |
 |---|---|---|---|---|
-| 200 fF | 107.0 | 101.5 | 94.7 (below) | 87.6 (below) |
-| 250 fF | 102.0 | 97.2 (below) | 91.1 (below) | 84.7 (below) |
-| 300 fF | 97.3 (below) | 93.0 (below) | 87.5 (below) | 81.7 (below) |
+| 200 fF | 121.8 | 115.0 | 106.9 | 98.7 (below) |
+| 250 fF | 115.9 | 110.0 | 102.6 | 95.2 (below) |
+| 300 fF | 110.4 | 105.1 | 98.6 (below) | 91.8 (below) |
 
-At the locked interface it is 101.5 MHz. With 300 fF on each output it falls to 93.0 MHz,
-and with 1 kΩ a pin to 87.6 MHz, while a 250 Ω source gives 107.0 MHz. No size was
+At the locked interface it is 115.0 MHz. With 300 fF on each output it falls to 105.1 MHz,
+and with 1 kΩ a pin to 98.7 MHz, while a 250 Ω source gives 121.8 MHz. No size was
 changed for this table. More margin would come from the a/b node, whose area also sets the
 feedthrough.
 
@@ -160,13 +163,13 @@ it is the macro's own noise.
 | block (tt) | schematic (µA) | extracted (µA) | share, extracted (%) |
 |---|---|---|---|
 | bias, with the 20 µA reference | 52.65 | 52.65 | 6.2 |
-| transconductor x + y | 279.4 | 280.1 | 32.7 |
-| transconductor x − y | 279.4 | 280.1 | 32.7 |
-| squarer 1 | 95.17 | 95.30 | 11.1 |
-| squarer 2 | 95.17 | 95.30 | 11.1 |
-| trim DAC | 52.45 | 52.45 | 6.1 |
-| supply current, idd | 854.2 | 856.0 | 100 |
-| power (mW) | 1.538 | 1.541 |  |
+| transconductor x + y | 279.4 | 280.1 | 32.9 |
+| transconductor x − y | 279.4 | 280.1 | 32.9 |
+| squarer 1 | 95.17 | 95.30 | 11.2 |
+| squarer 2 | 95.17 | 95.30 | 11.2 |
+| trim DAC | 48.08 | 48.08 | 5.6 |
+| supply current, idd | 849.9 | 851.6 | 100 |
+| power (mW) | 1.530 | 1.533 |  |
 
 ## Trim
 
@@ -182,16 +185,11 @@ passives, and every sample is trimmed at 27 C and 1.8 V, so their trim figures a
 
 | corner | netlist | samples | untrimmed σ (% FS) | mean (% FS) | range (% FS) | range / σ | outside the range (%, normal estimate) |
 |---|---|---|---|---|---|---|---|
-| tt | extracted | 30 | 3.164 | +0.46 | 11.10 | 3.51 | 0.051 |
-| tt | schematic | 30 | 3.738 | +0.34 | 11.00 | 2.94 | 0.337 |
-| ss_cold | extracted | 30 | 3.481 | +0.51 | 12.46 | 3.58 | 0.040 |
-| ss_cold | schematic | 30 | 4.117 | +0.38 | 12.34 | 3.00 | 0.285 |
-| ss_hot | extracted | 30 | 3.481 | +0.51 | 12.46 | 3.58 | 0.040 |
-| ss_hot | schematic | 30 | 4.117 | +0.38 | 12.34 | 3.00 | 0.285 |
-| ff_hot | extracted | 30 | 2.860 | +0.41 | 9.848 | 3.44 | 0.065 |
-| ff_hot | schematic | 30 | 3.377 | +0.31 | 9.777 | 2.90 | 0.394 |
-| sf_cold | extracted | 30 | 3.294 | +0.48 | 11.29 | 3.43 | 0.069 |
-| sf_cold | schematic | 30 | 3.885 | +0.35 | 11.17 | 2.88 | 0.417 |
+| tt | extracted | 30 | 3.118 | -0.04 | 13.45 | 4.31 | 0.002 |
+| ss_cold | extracted | 30 | 3.434 | -0.05 | 13.47 | 3.92 | 0.009 |
+| ss_hot | extracted | 30 | 3.434 | -0.05 | 13.47 | 3.92 | 0.009 |
+| ff_hot | extracted | 30 | 2.817 | -0.04 | 13.42 | 4.76 | 0.000 |
+| sf_cold | extracted | 30 | 3.244 | -0.04 | 13.29 | 4.10 | 0.004 |
 
 ## Model
 
@@ -206,17 +204,17 @@ up part of k3.
 | full scale FS (mV) | 34.32 | 34.27 |
 | k (1/V) | 1.629 | 1.549 from the k·x·y + c fit |
 | k3 (1/V³) | -2.379 | not measured |
-| feedthrough terms fx, fy (% FS) | +0.000, -0.000 | not measured without mismatch |
+| feedthrough terms fx, fy (% FS) | -0.000, -0.000 | not measured without mismatch |
 | systematic offset c (mV) | 0.000 | 0.000 |
 | grid residual against k·x·y + c (% FS) | 1.751 | 1.698 |
 | input pole (MHz) | 325.4 | not measured |
-| a/b pole (MHz) | 165.3 | 136.2 with the input pole |
-| output pole (MHz) | 240.9 | not measured |
-| step of the common-mode tap (dB) | 3.667 | 3.448 |
-| bandwidth, x driven (MHz) | 115.9 | 112.7, the lower input |
-| noise at 10 MHz (nV/√Hz) | 59.06 | 60.04 |
-| H against the ac response, worst (dB) | 0.294 |  |
-| density against .noise at 10 MHz (%) | -1.624 |  |
+| a/b pole (MHz) | 165.7 | 136.6 with the input pole |
+| output pole (MHz) | 210.6 | not measured |
+| step of the common-mode tap (dB) | 2.385 | 1.604 |
+| bandwidth, x driven (MHz) | 119.0 | 128.3, the lower input |
+| noise at 10 MHz (nV/√Hz) | 89.74 | 89.74 |
+| H against the ac response, worst (dB) | 0.342 |  |
+| density against .noise at 10 MHz (%) | 2.00e-03 |  |
 | model against transistors on the grid (% FS) | 0.275 |  |
 
 ![model against transistors](plots/model_vs_transistors.png)
@@ -229,11 +227,11 @@ run `build/signoff/diasquare/spec/trim`. The bias is the shift of the settled co
 
 | corner | samples | mean (% FS) | σ (% FS) | worst (% FS) |
 |---|---|---|---|---|
-| ff_hot | 30 | -0.050 | 0.202 | +0.363 (sample 8) |
-| sf_cold | 30 | -0.056 | 0.236 | +0.431 (sample 8) |
-| ss_cold | 30 | -0.040 | 0.275 | -0.426 (sample 29) |
-| ss_hot | 30 | -0.044 | 0.274 | -0.434 (sample 29) |
-| tt | 30 | -0.005 | 0.243 | +0.389 (sample 2) |
+| ff_hot | 30 | -0.004 | 0.284 | +0.493 (sample 6) |
+| sf_cold | 30 | +0.039 | 0.251 | +0.476 (sample 11) |
+| ss_cold | 30 | +0.011 | 0.252 | -0.451 (sample 28) |
+| ss_hot | 30 | +0.007 | 0.252 | -0.457 (sample 28) |
+| tt | 30 | +0.020 | 0.244 | +0.489 (sample 2) |
 
 ## Layout
 
@@ -248,9 +246,9 @@ Every run folder holds the commit it ran at in commit.txt, because signoff recor
 
 | Run | Folder | Commit | Command | Netlists |
 |---|---|---|---|---|
-| macro | `build/signoff/diasquare` | 4bc5837 | `signoff run signoff/diasquare.toml` | core extracted, other blocks schematic; verdict PASS |
-| core | `build/signoff/core` | 4bc5837 | `signoff run signoff/core.toml` | core extracted; verdict PASS |
-| schematic | `build/signoff/diasquare.schematic` | 623156a | `signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability trim --schematic` | every block schematic |
-| model | `build/signoff/diasquare.sim.model` | 3914a43 | `make model` (the model bench at every corner, figures at tt) | model, its parameters from block runs on the extracted core |
-| curves | `build/signoff/diasquare.curves` | 3914a43 | `signoff sim signoff/diasquare.toml ac_curves noise_curves` | core extracted |
-| sweep | `build/signoff/diasquare.sweep` | 3914a43 | `signoff sim signoff/diasquare.toml ac ac_curves --corner ss_hot --at cload=… --at rsrc=…` | core extracted |
+| macro | `build/signoff/diasquare` | 8c9e90a | `signoff run signoff/diasquare.toml` | core extracted, other blocks schematic; verdict PASS |
+| core | `build/signoff/core` | 8c9e90a | `signoff run signoff/core.toml` | core extracted; verdict PASS |
+| schematic | `build/signoff/diasquare.schematic` | ae4a317 | `signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability --schematic` | every block schematic |
+| model | `build/signoff/diasquare.sim.model` | ae4a317 | `make model` (the model bench at every corner, figures at tt) | model, its parameters from block runs on the extracted core |
+| curves | `build/signoff/diasquare.curves` | ae4a317 | `signoff sim signoff/diasquare.toml ac_curves noise_curves` | core extracted |
+| sweep | `build/signoff/diasquare.sweep` | ae4a317 | `signoff sim signoff/diasquare.toml ac ac_curves --corner ss_hot --at cload=… --at rsrc=…` | core extracted |
