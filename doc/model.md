@@ -86,13 +86,13 @@ project's own, all at tt.
 Without mismatch the macro is symmetric, so c should be close to zero. A slip in one block, such
 as the narrowed load resistor of the planted fault `load_r2_narrow`, moves c by tens of mV. The
 model follows such a slip, because it reads the same netlists, so model_error cannot catch it,
-but model_offset can. The response row fails if the tap's step (3.7 dB) or the output pole is
+but model_offset can. The response row fails if the tap's step (2.4 dB) or the output pole is
 left out, and the noise row fails if one block's noise is missed (the load alone is about 8 % of
 the density).
 
 ## Figures at tt
 
-Run `signoff sim signoff/diasquare.toml model --corner tt` at commit 50ebc9c, core extracted,
+Run `make model` (the model bench at every corner, these figures at tt) at commit ae4a317, core extracted,
 bias, load and DAC schematic. Every figure below is the model's, except those marked extracted,
 which come from the macro's transistors in the same run.
 
@@ -105,12 +105,12 @@ which come from the macro's transistors in the same run.
 | fx_pct, fy_pct | 0.000, 0.000 % FS | model |
 | c_mv | 0.000 mV | model |
 | nonlin_pct | 1.75 % FS | model |
-| pole_in_mhz, pole_ab_mhz, pole_out_mhz | 325.4, 165.3, 240.9 MHz | model |
-| step (dB), step_mhz | 3.67 dB above 3.11 MHz | model |
-| bw_mhz (macro_bw_mhz) | 115.9 MHz (113.0 MHz) | model (extracted) |
-| in_nv (macro_in_nv) | 59.1 nV/rtHz (60.0) | model (extracted) |
-| h_err_db | 0.29 dB at 112 MHz | model against extracted |
-| noise_err_pct | −1.6 % | model against extracted |
+| pole_in_mhz, pole_ab_mhz, pole_out_mhz | 325.4, 165.7, 210.6 MHz | model |
+| step (dB), step_mhz | 2.39 dB above 13.4 MHz | model |
+| bw_mhz (macro_bw_mhz) | 119.0 MHz (128.6 MHz) | model (extracted) |
+| in_nv (macro_in_nv) | 89.7 nV/rtHz (89.7) | model (extracted) |
+| h_err_db | 0.34 dB at 31.6 MHz | model against extracted |
+| noise_err_pct | 0.0 % | model against extracted |
 
 The grid error is largest at x = 150 mV, y = 75 mV and its mirror images. What the model leaves
 out is a term of the form x·y·(x − y)²·(x + y)², which the transconductors' two-pair error leaves at second order. It is
@@ -121,15 +121,16 @@ zero on both diagonals, so the diagonal fits cannot see it. It also makes the mo
 
 The model's equations and the bench were settled at tt. The bench was then run once at each of the
 other four corners, with nothing changed after it: `signoff sim signoff/diasquare.toml model
---corner NAME` at commit 50ebc9c, core extracted. All four are held out. The project's rows are
+--corner NAME` at commit 50ebc9c, core extracted, and again after the tap capacitor and the DAC
+changed (`make model` at ae4a317, the figures below). All four are held out. The project's rows are
 judged at tt only, so these figures gate nothing.
 
 | Corner | err_pct (% FS) | h_err_db (dB) | noise_err_pct (%) | bw_mhz, model (extracted) |
 |---|---|---|---|---|
-| ss_hot | 0.122 | 0.27 | −1.3 | 104.8 (101.8) |
-| ff_hot | 0.103 | 0.20 | −1.5 | 113.9 (111.5) |
-| ss_cold | 0.621 | 0.44 | −2.3 | 116.4 (110.5) |
-| sf_cold | 0.616 | 0.41 | −2.5 | 119.7 (115.5) |
+| ss_hot | 0.122 | 0.29 | 0.0 | 107.7 (115.3) |
+| ff_hot | 0.103 | 0.24 | 1.3 | 125.3 (131.7) |
+| ss_cold | 0.621 | 0.39 | −3.6 | 114.2 (118.7) |
+| sf_cold | 0.616 | 0.36 | −3.4 | 118.3 (125.8) |
 
 At the cold corners the grid error is about twice that of tt, and it is largest at the same
 points, (150, 75) mV and its mirror images. It is the same term that the model leaves out.
