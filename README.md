@@ -124,9 +124,9 @@ The trim step is now the same fraction of FS at every corner (0.429 to 0.435 % F
 replica transconductor and squarer driven from a bandgap ([doc/blocks/trimdac.md](doc/blocks/trimdac.md)).
 The range reaches four untrimmed σ everywhere but on ss. Per corner coverage comes from
 `python3 benches/trim_coverage.py RUN/spec/trim`. The feedthrough population was read once on 100
-seeds at tt outside CI (see the design review table, R30). The crossings of supply, temperature and
-passives outside the locked corners ([doc/crossings.md](doc/crossings.md), `make crossings`) were
-run on the circuit before this step's tap capacitor and DAC, and have not been rerun since. Open
+seeds at tt outside CI (see the design review table, R30). At the six crossings of supply,
+temperature and passives outside the locked corners every row holds ([doc/crossings.md](doc/crossings.md),
+`make crossings` at 87ec070), with the least headroom 6.2 mV at ss, 1.62 V, 100 C and low passives. Open
 items, each with its reason, are in [signoff/pending](signoff/pending), which CI prints.
 
 ## Signal interface
