@@ -287,6 +287,20 @@ check is missing), low (a stretch row or cost only).
        hold time at ff_hot
      - not built yet: the comparator, its offset bench and trim_ctrl's az in every window are the
        next step
+   * - R30
+     - Bandwidth bought with pin capacitance, and every redraw of the netlist, can flip the
+       feedthrough row: CI read 3.17 % FS and another 30-seed draw 3.79 against 4, and 20 % less
+       pair area would buy about 2 MHz for up to 12 % more of the pairs' a/b offset
+     - medium
+     - no bandwidth taken from the input pairs or any device of the a/b path: the bandwidth came
+       from the tap capacitor (failure 36); the feedthrough population is read on 100 seeds at tt
+       outside CI after the step's last netlist change, aim at most 3.5 % FS
+     - ``signoff sim signoff/diasquare.toml trim --corner tt --samples 100 -j 2 --out
+       build/signoff/trim100`` at 8c9e90a (extracted core, the circuit of the CI run)
+     - 100 seeds: feedthrough mean + 3 sigma 3.67 % FS, so the 3.5 % FS aim is missed; untrimmed sigma
+       3.23 % FS, and the trim range covers 4.16 sigma of it (0.240 against 0.25). CI's 30 seeds read 3.14 against the locked 4. No device of the a/b path changed
+       in this step (the DAC's new devices redraw every seed), so this is a fresh draw of the same
+       population, which sits about 10 % under the limit
    * - R31
      - A kickback budget on Vout cannot fail: the output settles with RL·C = 0.64 ns and the next
        strobe comes over 150 ns after any edge

@@ -124,7 +124,9 @@ The trim step is now the same fraction of FS at every corner (0.429 to 0.435 % F
 replica transconductor and squarer driven from a bandgap ([doc/blocks/trimdac.md](doc/blocks/trimdac.md)).
 The range reaches four untrimmed σ everywhere but on ss. Per corner coverage comes from
 `python3 benches/trim_coverage.py RUN/spec/trim`. The feedthrough population was read once on 100
-seeds at tt outside CI (see the design review table, R30). At the six crossings of supply,
+seeds at tt outside CI (`signoff sim signoff/diasquare.toml trim --corner tt --samples 100` at
+8c9e90a, extracted core): mean + 3σ 3.67 % FS, over the 3.5 % FS that the margin work aims at and
+under the specification's 4, with an untrimmed σ of 3.23 % FS covered 4.16 times by the range. At the six crossings of supply,
 temperature and passives outside the locked corners every row holds ([doc/crossings.md](doc/crossings.md),
 `make crossings` at 87ec070), with the least headroom 6.2 mV at ss, 1.62 V, 100 C and low passives. Open
 items, each with its reason, are in [signoff/pending](signoff/pending), which CI prints.
