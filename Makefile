@@ -2,7 +2,7 @@
 # (signoff sim / signoff run), never through the kit's .lib call.
 SHELL := /bin/bash
 CONFIG := signoff/diasquare.toml
-LEAVES := bias gm squarer load trimdac
+LEAVES := bias gm squarer load trimdac cmp
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3

@@ -23,7 +23,7 @@ gain = total / inoise
 # A device's total is the vector without a generator suffix (.id, .1overf, _thermal, ...).
 device = re.compile(r"onoise\.(m\.xdut\..*\.msky130_fd_pr__\w+)$|onoise_(r\.xdut\..*?)(?<!_thermal)(?<!_1overf)$")
 groups = {"squarers": ("squarer", "squarer1", "squarer2"), "transconductors": ("gm1", "gm2"),
-          "loads": ("load",), "bias": ("bias",), "dac": ("dac",), "dummies": ("dummy",)}
+          "loads": ("load",), "bias": ("bias",), "dac": ("dac",), "comparator": ("cmp",), "dummies": ("dummy",)}
 power = dict.fromkeys(groups, 0.0)
 for name, value in values.items():
     m = device.match(name)

@@ -10,7 +10,7 @@ folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 netlist = devices.macro_devices(folder)
 idd = ngspice.values((folder / "run.log").read_text(errors="replace"), ["idd_ua"])["idd_ua"] * 1e-6
 
-shares = dict.fromkeys(["bias", "gm1", "gm2", "squarer1", "squarer2", "dac"], 0.0)
+shares = dict.fromkeys(["bias", "gm1", "gm2", "squarer1", "squarer2", "dac", "cmp"], 0.0)
 counted = set()  # a kit resistor is a string of parts that carry one current; a kit PNP has its collector on VSS
 for log, quantity, ends in (("power_mos.log", "id", (0, 2)), ("power_res.log", "i", (0, 1)),
                             ("power_bjt.log", "ie", (0, 2))):

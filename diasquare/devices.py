@@ -101,10 +101,10 @@ def lookup(name, devices):
 
 
 def block(path, model, nets):
-    """The block of a device: bias, load, dac, gm1, gm2, squarer1, squarer2, squarer or dummy."""
+    """The block of a device: bias, load, dac, cmp, gm1, gm2, squarer1, squarer2, squarer or dummy."""
     instance = path.split(".")[1]
     if instance != "xcore":
-        if instance not in ("xbias", "xload", "xdac"):
+        if instance not in ("xbias", "xload", "xdac", "xcmp"):
             raise NetlistError(f"{path} is in no block of the macro")
         return instance[1:]
     if len(set(nets)) == 1 or set(nets) <= {"vss", "vdd"}:

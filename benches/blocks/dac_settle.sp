@@ -18,7 +18,11 @@ rsyp yp0 yp {rsrc} noisy=0
 rsyn yn0 yn {rsrc} noisy=0
 clp outp 0 {cload}
 cln outn 0 {cload}
-xdut VDD VSS xp xn yp yn outp outn iref trim5 trim4 trim3 trim2 trim1 trim0 diasquare
+vcal cal_en 0 0
+vaz cmp_az 0 0
+vstb cmp_strobe 0 0
+xdut VDD VSS xp xn yp yn outp outn iref trim5 trim4 trim3 trim2 trim1 trim0 cal_en cmp_az cmp_strobe cmp
++ diasquare
 
 *-- code sequence
 * The code steps every 1 us through 0 16 0 -16 0 15 16 15 -15 -16 -15 31 0 -31 0: the 16-code
