@@ -1,9 +1,10 @@
 // Trim code of the multiplier's offset DAC, from the pins or from an on-chip calibration.
 // From reset the code follows pin_code, so production trim can step it from a tester or fuses.
-// A rising edge on cal_start parks the inputs and runs the production search with the clocked
-// comparator: the sign at code 0, then magnitude bits 4 to 0 from the top, each kept only while the
-// comparator still shows the first sign. The result holds until reset or the next cal_start, and a
-// cal_start during a calibration starts it again.
+// A rising edge on cal_start parks the inputs and runs the production search with the auto-zeroed
+// integrating comparator: the sign at code 0, then magnitude bits 4 to 0 from the top, each kept
+// only while the comparator still shows the first sign. Every decision gets a fresh auto-zero while
+// the DAC settles, a long integration and one strobe. The result holds until reset or the next
+// cal_start, and a cal_start during a calibration starts it again.
 module trim_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -18,24 +19,31 @@ module trim_ctrl (
   output logic       cal_done
 );
 
-  // Cycles from a code step to the strobe. The slowest settling of a code step to a quarter LSB
-  // is 35.0 ns, for 31 to 0 at ss_hot (extracted core, dac_settle with the bandgap DAC of b0e07ad).
-  // Four times that, plus one 8 ns cycle for the comparator's decision, is 148 ns, so 19 cycles.
+  // Auto-zero before the first decision. The comparator's offset storage must converge from
+  // power-up (cal_busy enables it), and the park and the step to code 0 settle inside it.
+  // 384 cycles (3.07 us) is the comparator's provisional acquisition time.
+  localparam int unsigned NAZ = 384;
+
+  // Auto-zero from every code step to the integration. Four times the slowest settling of a step
+  // to a quarter LSB (35.0 ns, 31 to 0 at ss_hot, extracted core) is 140 ns, and 19 cycles (152 ns)
+  // keep a cycle and a half over it. The comparator needs at least 8 cycles of az.
   localparam int unsigned NS = 19;
 
-  // auto-zero cycles, which also cover the park and the step to code 0
-  localparam int unsigned NAZ = NS;
+  // Integration window, az low up to the strobe. 640 cycles (5.12 us) average the output's own
+  // noise at rest (2 to 3 LSB rms wideband) down to about a tenth of a step per decision.
+  localparam int unsigned NI = 640;
 
   // The latch resolves within the strobe's own cycle, and cmp then takes two more cycles through
   // its synchroniser before it is read.
   localparam int unsigned ND = 2;
 
-  localparam int unsigned CountWidth = $clog2((NS > NAZ ? NS : NAZ) + 1);
+  localparam int unsigned Longest = (NAZ > NI) ? ((NAZ > NS) ? NAZ : NS) : ((NI > NS) ? NI : NS);
+  localparam int unsigned CountWidth = $clog2(Longest + 1);
 
   typedef enum logic [2:0] {
     StPin,
     StAutoZero,
-    StSettle,
+    StIntegrate,
     StStrobe,
     StDecide,
     StDone
@@ -122,15 +130,15 @@ module trim_ctrl (
 
       StAutoZero: begin
         if (count_q == '0) begin
-          state_d = StSettle;
-          count_d = CountWidth'(NS - 1);
+          state_d = StIntegrate;
+          count_d = CountWidth'(NI - 1);
         end else begin
           az_d    = 1'b1;
           count_d = count_q - 1'b1;
         end
       end
 
-      StSettle: begin
+      StIntegrate: begin
         if (count_q == '0) begin
           state_d  = StStrobe;
           strobe_d = 1'b1;
@@ -152,7 +160,8 @@ module trim_ctrl (
           first_d = cmp_high;
           code_d  = {cmp_high, 5'b10000};
           bit_d   = 3'd4;
-          state_d = StSettle;
+          az_d    = 1'b1;
+          state_d = StAutoZero;
           count_d = CountWidth'(NS - 1);
         end else begin
           if (cmp_high != first_q) begin
@@ -166,7 +175,8 @@ module trim_ctrl (
           end else begin
             code_d[bit_q - 1'b1] = 1'b1;
             bit_d   = bit_q - 1'b1;
-            state_d = StSettle;
+            az_d    = 1'b1;
+            state_d = StAutoZero;
             count_d = CountWidth'(NS - 1);
           end
         end

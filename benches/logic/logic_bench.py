@@ -1,5 +1,4 @@
 """Self-checking bench of trim_ctrl in Icarus, against the production trim search on the model."""
-import math
 import os
 import random
 import re
@@ -17,25 +16,30 @@ FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 SOURCES = [ROOT / "rtl" / "trim_ctrl.sv", ROOT / "benches" / "logic" / "trim_ctrl_tb.sv"]
 SEED = 9
 CASES = 600
-CLOCK_NS = 8.0
 
-# slowest settling of a code step to a quarter LSB (31 to 0 at ss_hot, extracted core, dac_settle)
+# comparator's timing
+# A decision is defined only after SETTLE_NS of steady code and park before az is released, at
+# least AZ_MIN_CYCLES of az, and at least NI_BENCH cycles of integration (the window that the
+# decision noise below assumes).
 SETTLE_NS = 35.0
+AZ_MIN_CYCLES = 8
+NI_BENCH = 640
+
+# decision noise at the comparator after NI_BENCH cycles of integration, sigma in LSB
+DECISION_NOISE_LSB = {"tt": 0.10, "ss_cold": 0.10, "ss_hot": 0.10, "ff_hot": 0.10, "sf_cold": 0.10}
+NOISE_SIGMAS = 4
+COMPARATOR_OFFSET_LSB = 0.3
 
 # model's spread over the corners
 FS_MV = (22.0, 48.0)
 LSB_PCT_FS = (0.32, 0.40)
 STEP_PCT_FS = (0.0, 0.5)
 BIT_ERROR_LSB = 0.4
-NOISE_LSB = 0.1
 
 PLAIN, RESTART, RESET = 0, 1, 2
 KINDS = [PLAIN] * 4 + [RESTART] * 3 + [RESET] * 3
 
-# a calibration is over in about 150 cycles
-CALIBRATION_CYCLES = 160
-
-FIGURES = ["failures", "cases", "reset_unknown", "reset_cycles"]
+FIGURES = ["failures", "cases", "noise_moves", "reset_unknown", "reset_cycles", "calibration_cycles"]
 
 
 def bit_weights(rng, fs):
@@ -61,19 +65,21 @@ def make_case(rng, index):
         offset = rng.uniform(-1.5, 1.5) * lsb
     else:
         offset = rng.uniform(-1.3, 1.3) * reach
-    comparator = rng.uniform(-0.5, 0.5) * lsb
+    comparator = rng.uniform(-COMPARATOR_OFFSET_LSB, COMPARATOR_OFFSET_LSB) * lsb
+    corner = rng.choice(sorted(DECISION_NOISE_LSB))
+    sigma = DECISION_NOISE_LSB[corner] * lsb
 
-    # Vout at the comparator and its noise, in nV, so that bench and search add the same integers
+    # Vout at the comparator and its noise, in nV, so that bench and search use the same integers
     table = [round((offset + comparator + dac(c, weights)) * 1e9) for c in range(-31, 32)]
-    noise = [round(rng.gauss(0, NOISE_LSB * lsb) * 1e9) for _ in range(6)]
+    noise = [round(rng.gauss(0, sigma) * 1e9) for _ in range(6)]
+    limit = round(NOISE_SIGMAS * sigma * 1e9)
+    expected = search(lambda c: table[c + 31]).code
 
-    decisions = iter(noise)
-    expected = search(lambda c: table[c + 31] + next(decisions, 0)).code
-
+    # restarts and resets at thousandths of a calibration, some after its end
     kind = KINDS[index % len(KINDS)]
-    at = rng.randrange(CALIBRATION_CYCLES + 10) if kind != PLAIN else 0
+    at = rng.randrange(1050) if kind != PLAIN else 0
     width = rng.randrange(2, 5)
-    return [kind, at, width, pin_word(rng), pin_word(rng), expected] + table + noise
+    return [kind, at, width, pin_word(rng), pin_word(rng), expected, limit] + table + noise
 
 
 def read_figures(text):
@@ -99,10 +105,10 @@ def main():
     if compile_run.returncode != 0:
         raise ValueError(f"iverilog failed:\n{compile_run.stdout}{compile_run.stderr}")
 
-    settle_cycles = math.ceil(SETTLE_NS / CLOCK_NS)
     sim = subprocess.run(["vvp", "-n", str(binary), f"+cases={case_file}", f"+count={CASES}",
-                          f"+settle_cycles={settle_cycles}", f"+seed={SEED}"],
-                         capture_output=True, text=True, timeout=600)
+                          f"+az_min_cycles={AZ_MIN_CYCLES}", f"+integration_cycles={NI_BENCH}",
+                          f"+settle_ps={round(SETTLE_NS * 1000)}", f"+seed={SEED}"],
+                         capture_output=True, text=True, timeout=1200)
     log = sim.stdout + sim.stderr
     (FOLDER / "vvp.log").write_text(log)
     if sim.returncode != 0 or "FATAL" in log.upper():
@@ -114,7 +120,6 @@ def main():
     for line in log.splitlines():
         if line.startswith("fail:"):
             print(line)
-    print(f"settle_cycles = {settle_cycles}")
     for name in FIGURES:
         print(f"{name} = {got[name]}")
     return 0

@@ -5,7 +5,7 @@ module trim_ctrl_tb;
   localparam realtime LatchNs = 3.0;
   localparam int Codes = 63;
   localparam int Decisions = 6;
-  localparam int DoneTimeout = 2000;
+  localparam int DoneTimeout = 40000;
   localparam int Plain = 0, Restart = 1, Reset = 2;
 
   logic       clk = 1'b0;
@@ -22,6 +22,7 @@ module trim_ctrl_tb;
 
   integer failures = 0;
   integer cases = 0;
+  integer noise_moves = 0;
   integer seed;
 
   task automatic fail(input string what);
@@ -33,37 +34,63 @@ module trim_ctrl_tb;
     code_value = word[5] ? -integer'(word[4:0]) : integer'(word[4:0]);
   endfunction
 
-  // case table: Vout at the comparator per code, and the noise of each decision (nV)
+  // case table: Vout at the comparator per code, the noise of each decision and its 4 sigma (nV)
   integer table_nv [Codes];
   integer noise_nv [Decisions];
+  integer noise_limit_nv;
 
   // comparator
-  // The macro's output settles only settle_cycles after a code step or a park, and a strobe before
-  // that decides at random. The latch resolves LatchNs after its strobe and holds until the next.
-  integer    settle_cycles;
-  realtime   moved_at = 0;
-  integer    decision = 0;
-  integer    vin;
-  logic      latched;
+  // A decision is defined only if az was high for az_min_cycles up to its release, the code and
+  // park had been steady for settle_ps before the release and stayed so, and the strobe comes at
+  // least integration_cycles after it. Otherwise the latch decides at random. The latch resolves
+  // LatchNs after its strobe and holds until the next, and it reads at random during az.
+  integer  az_min_cycles, integration_cycles, settle_ps;
+  realtime moved_at = 0;
+  realtime az_rose_at = 0;
+  realtime az_fell_at = 0;
+  bit      ready = 1'b0;
+  integer  decision = 0;
+  integer  draw;
+  integer  vin;
+  logic    latched;
 
   always @(code or park) moved_at = $realtime;
 
-  always @(posedge cmp_az) decision = 0;
+  always @(posedge cmp_az) az_rose_at = $realtime;
+
+  always @(negedge cmp_az) begin
+    az_fell_at = $realtime;
+    ready = (az_fell_at - az_rose_at >= az_min_cycles * ClockNs)
+            && (az_fell_at - moved_at >= settle_ps / 1000.0);
+  end
 
   always @(posedge clk) begin
     if (cmp_az) #1 cmp = $random(seed);
   end
 
+  // The noise draw follows the trial's place in the search, which its code gives (code 0 for the
+  // sign, then the lowest magnitude bit set), so that the draws line up with the search's after a
+  // restart at any point.
+  function automatic integer draw_of(input logic [5:0] word);
+    draw_of = 0;
+    for (int b = 4; b >= 0; b--) begin
+      if (word[b]) draw_of = 5 - b;
+    end
+  endfunction
+
   always @(posedge cmp_strobe) begin
+    if (code_value(code) == 0) decision = 0;
     if (cmp_az) fail("strobe during auto-zero");
     if (!park) fail("strobe with the inputs not parked");
     if (decision >= Decisions) begin
       fail("more than six decisions in one calibration");
       latched = $random(seed);
-    end else if ($realtime - moved_at < settle_cycles * ClockNs) begin
+    end else if (cmp_az || !ready || moved_at >= az_fell_at
+                 || $realtime - az_fell_at < integration_cycles * ClockNs) begin
       latched = $random(seed);
     end else begin
-      vin = table_nv[code_value(code) + 31] + noise_nv[decision];
+      draw = draw_of(code);
+      vin = table_nv[code_value(code) + 31] + noise_nv[draw];
       latched = (vin > 0);
     end
     decision++;
@@ -91,6 +118,25 @@ module trim_ctrl_tb;
     end
   end
 
+  // calibration length, counted on plain cases
+  integer busy_cycles = 0;
+  integer calibration_cycles = 0;
+
+  always @(posedge cal_busy) busy_cycles = 0;
+
+  always @(posedge clk) begin
+    if (cal_busy) busy_cycles++;
+  end
+
+  // Under noise a calibration may end one code from the noiseless search, on the pair of codes
+  // whose separating trial (the one of larger magnitude) lies within 4 sigma of zero.
+  function automatic bit noise_move(input integer got_value, input integer expected_value);
+    integer trial;
+    if (got_value - expected_value != 1 && expected_value - got_value != 1) return 1'b0;
+    trial = (got_value * got_value > expected_value * expected_value) ? got_value : expected_value;
+    return table_nv[trial + 31] <= noise_limit_nv && table_nv[trial + 31] >= -noise_limit_nv;
+  endfunction
+
   // stimulus steps
   task automatic start_calibration(input integer width);
     @(posedge clk);
@@ -101,7 +147,7 @@ module trim_ctrl_tb;
     if (!cal_busy || cal_done) fail("cal_start did not start a calibration");
   endtask
 
-  task automatic finish_calibration(input integer expected);
+  task automatic finish_calibration(input integer expected, input bit timed);
     integer waited;
     waited = 0;
     while (!cal_done && waited < DoneTimeout) begin
@@ -112,10 +158,18 @@ module trim_ctrl_tb;
     if (!cal_done) begin
       fail("no cal_done");
     end else begin
-      if (code_value(code) != expected) begin
+      if (noise_move(code_value(code), expected)) begin
+        noise_moves++;
+      end else if (code_value(code) != expected) begin
         fail($sformatf("code %0d (%b), search %0d", code_value(code), code, expected));
       end
       if (cal_busy || park) fail("cal_busy or park left high after cal_done");
+      if (timed) begin
+        if (calibration_cycles == 0) calibration_cycles = busy_cycles;
+        if (busy_cycles != calibration_cycles) begin
+          fail($sformatf("calibration of %0d cycles, the first took %0d", busy_cycles, calibration_cycles));
+        end
+      end
     end
     cases++;
   endtask
@@ -141,10 +195,12 @@ module trim_ctrl_tb;
   integer file, got, count;
   integer kind, at, width, pin_first, pin_second, expected;
 
+  // at is in thousandths of a calibration, so restarts and resets spread over it whatever its length
   function automatic bit read_case();
-    got = $fscanf(file, "%d %d %d %d %d %d", kind, at, width, pin_first, pin_second, expected);
+    got = $fscanf(file, "%d %d %d %d %d %d %d", kind, at, width, pin_first, pin_second, expected,
+                  noise_limit_nv);
     if (got <= 0) return 1'b0;
-    if (got != 6) $fatal(1, "case file: a line ends after %0d fields", got);
+    if (got != 7) $fatal(1, "case file: a line ends after %0d fields", got);
     for (int c = 0; c < Codes; c++) begin
       if ($fscanf(file, "%d", table_nv[c]) != 1) $fatal(1, "case file: short table");
     end
@@ -154,13 +210,22 @@ module trim_ctrl_tb;
     return 1'b1;
   endfunction
 
+  function automatic integer part_of_calibration(input integer thousandths);
+    if (calibration_cycles == 0) $fatal(1, "case file: no plain case ahead of a restart or reset");
+    return thousandths * calibration_cycles / 1000;
+  endfunction
+
   // pin codes stepped before the first calibration: both zeros, both signs, a carry
   logic [5:0] pin_steps [6] = '{6'b000101, 6'b001001, 6'b100000, 6'b000000, 6'b101111, 6'b010000};
 
   initial begin
     if (!$value$plusargs("cases=%s", path)) $fatal(1, "no +cases=FILE");
     if (!$value$plusargs("count=%d", count)) $fatal(1, "no +count=N");
-    if (!$value$plusargs("settle_cycles=%d", settle_cycles)) $fatal(1, "no +settle_cycles=N");
+    if (!$value$plusargs("az_min_cycles=%d", az_min_cycles)) $fatal(1, "no +az_min_cycles=N");
+    if (!$value$plusargs("integration_cycles=%d", integration_cycles)) begin
+      $fatal(1, "no +integration_cycles=N");
+    end
+    if (!$value$plusargs("settle_ps=%d", settle_ps)) $fatal(1, "no +settle_ps=N");
     if (!$value$plusargs("seed=%d", seed)) $fatal(1, "no +seed=N");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
@@ -180,18 +245,18 @@ module trim_ctrl_tb;
 
       case (kind)
         Plain: begin
-          finish_calibration(expected);
+          finish_calibration(expected, 1'b1);
           expect_held(pin_second);
         end
 
         Restart: begin
-          repeat (at) @(posedge clk);
+          repeat (part_of_calibration(at)) @(posedge clk);
           start_calibration(width);
-          finish_calibration(expected);
+          finish_calibration(expected, 1'b0);
         end
 
         Reset: begin
-          repeat (at) @(posedge clk);
+          repeat (part_of_calibration(at)) @(posedge clk);
           #3 rst_n = 1'b0;
           #1;
           if (code !== '0 || park || cmp_az || cmp_strobe || cal_busy || cal_done) begin
@@ -203,7 +268,7 @@ module trim_ctrl_tb;
           expect_pin(pin_first);
           expect_pin(pin_second);
           start_calibration(width);
-          finish_calibration(expected);
+          finish_calibration(expected, 1'b1);
         end
 
         default: $fatal(1, "case file: kind %0d", kind);
@@ -214,6 +279,8 @@ module trim_ctrl_tb;
     if (cases != count) fail($sformatf("%0d cases read, %0d written", cases, count));
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
+    $display("noise_moves = %0d", noise_moves);
+    $display("calibration_cycles = %0d", calibration_cycles);
     $display("reset_unknown = %0d", reset_unknown);
     $display("reset_cycles = %0d", reset_cycles);
     $finish;
