@@ -16,7 +16,10 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export SETUP_SLACK_MARGIN = 0.1
-export HOLD_SLACK_MARGIN = 0.1
+
+# Hold is repaired last on global routing's parasitics, and detailed routing then took about 20 ps
+# off the reset's removal check, so repair aims at 0.15 ns to keep 0.1 ns after routing.
+export HOLD_SLACK_MARGIN = 0.15
 
 # floorplan
 export DIE_AREA = 0 0 80 80

@@ -100,6 +100,7 @@ module trim_ctrl (
   // sequencer
   state_e                state_q, state_d;
   logic [CountWidth-1:0] count_q, count_d;
+  logic                  expired_q;
   logic [2:0]            bit_q, bit_d;
   logic                  first_q, first_d;
   logic [5:0]            code_q, code_d;
@@ -129,7 +130,7 @@ module trim_ctrl (
       end
 
       StAutoZero: begin
-        if (count_q == '0) begin
+        if (expired_q) begin
           state_d = StIntegrate;
           count_d = CountWidth'(NI - 1);
         end else begin
@@ -139,7 +140,7 @@ module trim_ctrl (
       end
 
       StIntegrate: begin
-        if (count_q == '0) begin
+        if (expired_q) begin
           state_d  = StStrobe;
           strobe_d = 1'b1;
         end else begin
@@ -153,7 +154,7 @@ module trim_ctrl (
       end
 
       StDecide: begin
-        if (count_q != '0) begin
+        if (!expired_q) begin
           count_d = count_q - 1'b1;
         end else if (bit_q == 3'd5) begin
           // cmp high means Vout > 0, which a negative code corrects
@@ -198,6 +199,16 @@ module trim_ctrl (
       strobe_d = 1'b0;
       busy_d   = 1'b1;
       done_d   = 1'b0;
+    end
+  end
+
+  // The end of a count is registered, because the zero test of a long count rides on the borrow
+  // chain of its decrement and would otherwise sit in front of the code logic.
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      expired_q <= 1'b1;
+    end else begin
+      expired_q <= (count_d == '0);
     end
   end
 
