@@ -78,10 +78,10 @@ The trim logic's rows are met in the same CI run:
 | failed checks of the self-checking bench (logic_bench) | 0 | 0 |
 | cases compared with the production trim search (logic_cases) | ≥ 500 | 600 |
 | unknown outputs in the reset test (logic_reset) | 0 | 0 |
-| cycles the reset test sampled (logic_reset_cycles) | ≥ 50 | 131 825 |
+| cycles the reset test sampled (logic_reset_cycles) | ≥ 50 | 3 439 326 |
 | routing DRC, antenna and unrouted nets (flow_violations) | 0 | 0 |
-| worst setup slack, slow and fast corners (flow_setup_slack) | ≥ 0 ns | 2.458 ns |
-| worst hold slack (flow_hold_slack) | ≥ 0 ns | 0.086 ns |
+| worst setup slack, slow and fast corners (flow_setup_slack) | ≥ 0 ns | 0.828 ns |
+| worst hold slack (flow_hold_slack) | ≥ 0 ns | 0.149 ns |
 | clock period (flow_clock) | ≤ 8 ns | 8 ns |
 | derate at both corners (flow_derate) | ≥ 5 % | 5 % |
 

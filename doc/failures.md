@@ -486,3 +486,24 @@ named beside them.
   sk still sits 0.15 V above the threshold when the bandgap runs. All 750 held and code-0 decks of
   that run then came up with st under 4 mV, and with -4 to +6 mV of offset forced on the OTA at
   every corner and at -20, 27 and 100 C the bandgap still came up (scratch decks).
+
+## 46. The integration's 10-bit count took trim_ctrl's setup slack from 2.458 to 0.446 ns
+
+- Seen: with NI = 640 the counter grew from 5 to 10 bits, and `signoff sim
+  signoff/diasquare.toml flow` at 0f105cf gave 0.446 ns of setup slack at the slow corner
+  (0.066 ns at global routing), on count_q[0] to code[5].
+- Cause: synthesis took the count's zero test from the borrow out of its decrement, a ripple of
+  nine half adders (4.0 ns), and that test then steered the state and code logic in the same cycle.
+  One more count bit would have cost about another 0.44 ns.
+- Fix: the end of a count is a flop of its own (expired_q, set from count_d == 0), so the ripple ends
+  in one flop and the code logic starts from a register: 0.828 ns at 65e6b3d.
+
+## 47. Hold slack after routing stayed under the flow's own hold margin
+
+- Seen: with HOLD_SLACK_MARGIN = 0.1 the flow's last repair (global routing) reported no hold
+  violation, 0.112 ns worst, but after detailed routing the reset's removal check on pin_meta_q gave
+  0.092 ns (`signoff sim signoff/diasquare.toml flow` at 0f105cf; 0.086 ns in the CI run at 8c9e90a).
+- Cause: hold is last repaired on global routing's estimated parasitics, and the routed parasitics
+  took about 20 ps off the worst hold path.
+- Fix: HOLD_SLACK_MARGIN = 0.15 in flow/config.mk, so repair aims above 0.1 ns: 0.149 ns after
+  routing at 65e6b3d (start_sync_q to start_last_q, fast corner).

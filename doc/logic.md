@@ -3,8 +3,8 @@
 `rtl/trim_ctrl.sv` drives the macro's six trim pins from the PHY's 125 MHz clock. From reset it
 simply passes the production code on `pin_code` to the DAC (pin mode), so a tester or fuses can set
 and step it. When `cal_start` rises, it takes over and runs the production trim search on chip with
-a clocked comparator on Vout. That result then stays on the pins until reset or the next
-`cal_start`. The trim pins stay pins of the macro, so either route can be used on a part.
+an auto-zeroed integrating comparator on Vout. That result then stays on the pins until reset or the
+next `cal_start`. The trim pins stay pins of the macro, so either route can be used on a part.
 
 ## Ports
 
@@ -15,7 +15,7 @@ a clocked comparator on Vout. That result then stays on the pins until reset or 
 | pin_code[5:0] | in | production code, sign-magnitude (bit 5 the sign), asynchronous |
 | cal_start | in | a rising edge starts a calibration; asynchronous, synchronised in two flops |
 | cmp | in | the comparator's decision, 1 when outp > outn; synchronised in two flops |
-| cmp_az | out | comparator auto-zero phase |
+| cmp_az | out | comparator auto-zero: offset storage refreshed, integrator held in reset |
 | cmp_strobe | out | comparator latch strobe, one cycle |
 | code[5:0] | out | to trim5..trim0, straight from a register |
 | park | out | asks the PHY to hold x and y at common mode |
@@ -30,21 +30,25 @@ In pin mode `code` follows `pin_code` within four cycles of a move. The pins are
 bit, so the logic only takes a value once two samples in a row agree. A sample that tears across a
 change (15 to 16, say) never reaches the DAC.
 
-A calibration runs these steps:
+The macro's own output noise at rest is 21 to 35 nV/√Hz from 10 kHz to 10 MHz, about 2 to 3 LSB rms
+over a wide band. A single look at Vout cannot resolve a trim step, so the comparator integrates Vout
+for several microseconds before every decision, and one strobe a bit follows that window. A
+calibration runs these steps:
 
-| Step | Outputs | Cycles |
-|---|---|---|
-| start | park = 1, cal_busy = 1, code = 0 | 1 |
-| auto-zero | cmp_az = 1 | NAZ = 19 |
-| settle | | NS = 19 |
-| strobe | cmp_strobe = 1 | 1 |
-| decide | wait for the cmp synchroniser, then read cmp | 2 |
+| Step | Outputs | Cycles | Reason |
+|---|---|---|---|
+| acquisition | park = 1, cal_busy = 1, code = 0, cmp_az = 1 | NAZ = 384 | the comparator's offset storage converges from power-up; the park and the step to code 0 settle |
+| integration | cmp_az = 0 | NI = 640 | the comparator averages Vout's noise; code and park stay put |
+| strobe | cmp_strobe = 1 | 1 | the latch decides on the rising edge |
+| decision | | ND = 2 | cmp passes its two-flop synchroniser, then it is read |
+| next trial | code = next trial, cmp_az = 1 | NS = 19 | the DAC settles; the comparator refreshes its offset storage and resets its integrator |
 
-The first decision gives the sign. Since cmp = 1 means Vout > 0, it needs a negative code, so bit 5
-takes cmp and bit 4 is set. Bits 4 down to 0 then each get settle, strobe and decide. A bit is kept
-if cmp still shows the first sign, and cleared otherwise, and the next bit down is set in the same
-cycle. After bit 0, park and cal_busy drop and cal_done rises. A whole calibration is 151 cycles
-(1.21 µs), six decisions of 22 cycles and the auto-zero.
+The first decision, at code 0, gives the sign. Since cmp = 1 means Vout > 0, it needs a negative
+code, so bit 5 takes cmp and bit 4 is set. Bits 4 down to 0 then each get the auto-zero,
+integration, strobe and decision. A bit is kept if cmp still shows the first sign, and cleared
+otherwise, and the next bit down is set in the same cycle. After bit 0, park and cal_busy drop and
+cal_done rises. A whole calibration is NAZ + NI + 1 + ND for the sign and NS + NI + 1 + ND for each
+of the five bits, 4337 cycles (34.7 µs).
 
 As an example, take Vout = +1.9 LSB at code 0. The sign decision sees cmp = 1, so the trials are
 negative: -16, -8, -4 and -2 all leave Vout below zero and are dropped, -1 leaves +0.9 LSB and is
@@ -53,7 +57,7 @@ the production search in `diasquare/trim.py` gives.
 
 Special cases:
 
-- A `cal_start` during a calibration starts it again from the auto-zero.
+- A `cal_start` during a calibration starts it again from the acquisition.
 - After a calibration `pin_code` is ignored until reset, so the result cannot be overwritten by a
   pin that moves later. Only reset brings back pin mode.
 - Reset in the middle of a calibration clears every output at once (code 000000, park 0) and the
@@ -61,12 +65,37 @@ Special cases:
 - Codes are compared by value, so 100000 and 000000 are both zero. A small positive offset leaves
   100000 in the register (sign set, no magnitude bit kept), which is the same DAC setting.
 
-## The wait NS
+## Timing contract with the comparator
+
+The comparator is an auto-zeroed integrating comparator (`cmp`), enabled by cal_busy. The logic and
+the comparator agree on the following, in clock cycles:
+
+| Phase | cmp_az | Requirement |
+|---|---|---|
+| acquisition | high | at least NAZ cycles from cal_start to the first integration |
+| auto-zero | high | at least NS cycles after the code last changed, and never under 8, the comparator's least reset of its integrator |
+| integration | low | exactly NI cycles, with code and park unchanged |
+| strobe | low | cmp_strobe high for one cycle; its rising edge decides |
+| read | low | cmp is read ND = 2 cycles after the strobe's cycle, and the next trial code is set with az high again in the same cycle |
+
+The comparator holds its decision from the strobe until the next one. The logic never looks at cmp
+outside the decision step, so what the comparator shows during az does not matter.
+
+## The counts
+
+The four counts are localparams in `rtl/trim_ctrl.sv`, each a one-line change. The counter is
+$clog2(longest count + 1) bits wide (10 bits for 640), so a longer NAZ or NI only widens it. The end of a count is registered, so a wider counter adds to the count's own path and not to
+the code logic's.
+
+NAZ and NI are provisional. They follow from the comparator's acquisition time and from its
+decision-noise estimate, which are not settled yet. NI = 640 (5.12 µs) is what the logic bench
+assumes for its decision noise of 0.1 LSB.
 
 NS counts cycles and must cover four times the slowest corner's settling of a code step to a
-quarter LSB, plus the comparator's decision time. We measured the settling with the block bench
-`benches/blocks/dac_settle.sp` (the whole macro with the extracted core, the trim pins on PWL
-sources with 200 ps edges, every step held for 1 µs), run as
+quarter LSB. The decision now comes at the end of the integration, so NS no longer carries the
+comparator's decision time, but it must reach the comparator's 8-cycle auto-zero. We measured the
+settling with the block bench `benches/blocks/dac_settle.sp` (the whole macro with the extracted
+core, the trim pins on PWL sources with 200 ps edges, every step held for 1 µs), run as
 `signoff sim signoff/diasquare.toml dac_settle -j 2` on the circuit of commit c1047da:
 
 | Corner | LSB (µV) | 16 to 0 (ns) | 31 to 0 (ns) | worst (ns) |
@@ -79,24 +108,19 @@ sources with 200 ps edges, every step held for 1 µs), run as
 
 The steps towards zero are the slow ones. Steps away from zero (0 to 16, 0 to -16) settle in 6 to
 10 ns, and the major carry 15 to 16 in 4 to 12 ns. After the fast part (a time constant near 4.6 ns)
-the output keeps a slow tail, about 0.4 LSB at 20 ns and 0.08 LSB at 100 ns after the 31 to 0 step at ss_hot. The hot corners
-are the slow ones, because their LSB is smaller in volts and the quarter-LSB band falls into that
-tail. ss_cold, which the plan assumed to be the slowest, is one of the fastest. The figure also
-depends on where the final level is read: with 500 ns a step ss_hot gave 33.2 ns, and a 2 µs run of
-the 31 to 0 step alone gave 34.5 ns.
-
-So NS = ceil((4 × 34.1 + 8) / 8) = 19 cycles (152 ns), which also covers the 34.5 ns figure. With
+the output keeps a slow tail, about 0.4 LSB at 20 ns and 0.08 LSB at 100 ns after the 31 to 0 step
+at ss_hot. The hot corners are the slow ones, because their LSB is smaller in volts and the
+quarter-LSB band falls into that tail. The figure also depends on where the final level is read:
+with 500 ns a step ss_hot gave 33.2 ns, and a 2 µs run of the 31 to 0 step alone gave 34.5 ns. With
 the bandgap DAC (commit b0e07ad) the 31 to 0 step at ss_hot settles in 35.0 ns (`signoff sim
-signoff/diasquare.toml dac_settle --corner ss_hot`, extracted core), and 4 × 35.0 + 8 = 148 ns still
-fits in the 19 cycles. The bench's comparator now waits 35.0 ns, which is still 5 cycles. The
-8 ns is the budget for the comparator's decision (preamplifier and latch), one cycle. The auto-zero
-gets the same 19 cycles, and they also cover the park of the inputs and the step to code 0. After the
-strobe the latch must resolve within its own cycle, and two more cycles pass through the cmp
-synchroniser before it is read.
+signoff/diasquare.toml dac_settle --corner ss_hot`, extracted core).
 
-The comparator itself is not designed yet. It must decide within that budget and have an input
-offset under half an LSB wherever the chip calibrates (about 36 µV at ff_hot and 100 C), which is
-why it is auto-zeroed.
+So four times 35.0 ns is 140 ns, at least 18 cycles, and NS stays at 19 cycles (152 ns), which
+keeps 12 ns over that and is more than twice the comparator's 8 cycles. The acquisition covers the
+park and the step to code 0 as well, since NAZ is far longer than NS.
+
+The comparator must have an input offset under half an LSB wherever the chip calibrates (about
+36 µV at ff_hot and 100 C), which is why it is auto-zeroed before every decision.
 
 ## Testbench
 
@@ -110,28 +134,64 @@ case is a DAC transfer from the model's equation, Vout(code) = offset + D(code) 
   0 and 0.5 % FS (the trim_monotonic and trim_step rows),
 - an offset uniform over 1.3 times the trim range either way (one case in ten within 1.5 LSB of
   zero),
-- a comparator offset uniform within half an LSB, and Gaussian comparator noise of 0.1 LSB, one draw
-  for each of the six decisions.
+- a comparator offset uniform within ±0.3 LSB, added to the table,
+- a corner drawn from the five, whose decision noise (`DECISION_NOISE_LSB` in the bench, 0.10 LSB
+  at every corner for now) sets the sigma of six Gaussian draws, one for each decision.
 
-The expected code is what `diasquare.trim.search` picks on the same table with the same noise
-draws. The table is written in integer nV, so the bench and the search add exactly the same
-numbers.
+The expected code is what `diasquare.trim.search` picks on the same table without noise. The table
+is written in integer nV, so the bench and the search use exactly the same numbers.
 
-The bench's comparator takes Vout from the table at the present code plus that decision's noise,
-but only once 35.0 ns (5 cycles) have passed since the last code step or park. A strobe before that
-decides at random, as does a seventh decision in one calibration, which also counts as a failure. The latch output is random for 3 ns after the
-strobe and during the auto-zero. So a wait that is too short for the DAC fails the bench, which is
-what the logic fault tests.
+The bench's comparator decides on the table at the present code plus that decision's noise draw,
+but only if, at the strobe, az was high for at least 8 cycles up to its last release, the code and
+park had been steady for 35.0 ns before that release and have not moved since, and az has been low
+for at least NI_BENCH = 640 cycles (the integration that the noise figure assumes). Otherwise the
+latch output is random. A strobe during az or with park low, and a seventh decision after the sign
+decision, each count as a failure. The latch output is random for 3 ns after the strobe and during
+az. The noise draw is picked by the trial's place in the search, which its code gives (code 0 for
+the sign, then the lowest magnitude bit set), so a restart at any point keeps the draws in line with
+the search's.
+
+### Noise moves
+
+Noise can flip a decision whose trial Vout lies near zero, so a calibration may end one code from
+the noiseless search. The bench allows exactly this and counts it as noise_moves. Every other
+difference is a failure.
+
+For two adjacent codes on one side of zero, with magnitudes m and m + 1, the decision that separates
+them is the one on the highest bit in which m and m + 1 differ. At that decision the bits above are
+those of m, so the trial is exactly the code of magnitude m + 1, and the search keeps or drops it by
+the sign of its Vout. That holds for both signs. Zero enters through both signs, since 100000 and
+000000 are the same value: 0 and ±1 are separated by the trial at ±1, whether the sign decision
+went one way or the other. So the rule is:
+
+A result one code from the expected code is a noise move if the table Vout of whichever of the two
+codes has the larger magnitude lies within 4 sigma of that case's decision noise of zero.
+
+Case 91 of the committed seed shows it on bit 0. Its LSB is 84.8 µV and sigma 0.1 LSB. Vout is
+-17.0 LSB at code 0, so the trials are positive, and the noiseless search keeps 16 and then 17,
+where Vout is -0.082 LSB. Its last noise draw is +0.166 LSB, so the comparator saw +0.085 LSB at 17,
+dropped it and ended at 16. The separating trial is 17, and 0.082 LSB is within 0.4 LSB, so this is
+a noise move. Case 487 crosses zero: Vout is +1.36 LSB at code 0 and +0.124 LSB at -1, so the
+noiseless search ends at -1 (100001). A draw of -0.148 LSB at -1 drops the bit and leaves 100000,
+which is zero. The separating trial is -1, within 0.4 LSB of zero, so this is a noise move too. Had
+Vout been -0.6 LSB at 17 in the first case, ending at 16 would have been a failure.
+
+A single flip can move the result by two codes where one DAC step is smaller than 4 sigma, because
+two adjacent codes then both lie inside the noise band. The bench counts that as a failure. At
+0.10 LSB of noise this is rare, and it becomes more likely if the decision noise is raised.
+
+### Cases and figures
 
 | Case | Count | Sequence |
 |---|---|---|
 | plain | 240 | cal_start, compare at cal_done, then move pin_code and check that the result holds |
-| restart | 180 | cal_start, a second cal_start 0 to 169 cycles later, compare |
-| reset | 180 | cal_start, rst_n asserted 0 to 169 cycles later between clock edges, check that every output clears at once and that pin mode is back (two pin codes), then calibrate and compare |
+| restart | 180 | cal_start, a second cal_start 0 to 105 % of a calibration later, compare |
+| reset | 180 | cal_start, rst_n asserted 0 to 105 % of a calibration later between clock edges, check that every output clears at once and that pin mode is back (two pin codes), then calibrate and compare |
 
-Before the first calibration the bench steps pin_code through both zeros, both signs and a carry.
-Every case also moves pin_code while the calibration runs. cal_start pulses are 2 to 4 cycles wide
-and placed between clock edges.
+The length of a calibration is taken from the first plain case, and every plain or post-reset
+calibration must take the same number of cycles. Before the first calibration the bench steps
+pin_code through both zeros, both signs and a carry. Every case also moves pin_code while the
+calibration runs. cal_start pulses are 2 to 4 cycles wide and placed between clock edges.
 
 The same run is the reset test. From the first assertion of rst_n, each of the six outputs is
 checked on its own for x or z at every falling clock edge. They are checked one by one because
@@ -142,15 +202,21 @@ file is missing or short, and the harness checks that it compared exactly the 60
 |---|---|---|
 | failures | 0 | logic_bench, at most 0 |
 | cases | 600 | logic_cases, at least 500 |
+| noise_moves | 39 | |
 | reset_unknown | 0 | logic_reset, at most 0 |
-| reset_cycles | 131 825 | logic_reset_cycles, at least 50 |
+| reset_cycles | 3 439 326 | logic_reset_cycles, at least 50 |
+| calibration_cycles | 4337 | |
 
-Run: `signoff sim signoff/diasquare.toml logic` at commit e488c33, about 2 s.
+Run: `signoff sim signoff/diasquare.toml logic` at commit 65e6b3d (model), about 26 s. The
+production search given the same noise draws (`diasquare.trim.search` in Python, on that run's case
+file) also ends one code away in 39 cases.
 
 The logic fault `tests/faults/trim_ctrl_wait_short.patch` sets NS = 2, the wait that the 16-code
-step at ss_cold alone would suggest (15.8 ns) with no margin. On the same cases it gives 586
-failures, so the logic_bench row catches it. NS = 4 (32 ns) still fails 583 cases, and NS = 5, the
-bench's own settling time, passes, so the margin above that is the design's.
+step at ss_cold alone would suggest (15.8 ns) with no margin. It is short of both the DAC's 35.0 ns
+and the comparator's 8 cycles of az, and on the same cases it gives 577 failures, so the logic_bench
+row catches it. NS = 7 still fails 576 cases, and NS = 8 passes. The comparator's auto-zero, not the
+DAC's settling (5 cycles), now sets the least wait that the bench accepts, and the margin above it
+is the design's. These ran as the bench's own command on patched copies of commit 65e6b3d.
 
 ## Flow
 
@@ -165,8 +231,13 @@ flow's own reports. `make flow` runs it as the command bench `flow`.
 | clock | 8 ns, 0.1 ns uncertainty |
 | inputs and outputs | 1.6 ns (a fifth of the period) against clk |
 | derate | 0.95 early, 1.05 late, at both corners |
-| slack margins | 0.1 ns setup and hold in repair |
+| slack margins | 0.1 ns setup and 0.15 ns hold in repair |
 | die | 80 × 80 µm, core 60 × 60 µm |
+
+Hold is repaired last on global routing's parasitics, and detailed routing then takes some tens of
+ps off. With a hold margin of 0.1 ns the reset's removal check came out at 0.092 ns after routing
+(0.112 at global routing; `signoff sim signoff/diasquare.toml flow` at commit 0f105cf), so repair
+now aims at 0.15 ns.
 
 Two hooks are added. conb_1 (the reset synchroniser's tie-high) gets a site of padding on each side
 before every step that legalises, because it breaks npc.2 next to some cells and the padding does
@@ -177,11 +248,15 @@ count.
 | Figure | Result | Read from |
 |---|---|---|
 | violations | 0 | routing DRC (5_2_route.json, checked against 5_route_drc.rpt) + antenna nets (last check_antennas) + unrouted nets |
-| setup slack | 2.458 ns | 6_report.json, worst over both corners (count_q, slow corner) |
-| hold slack | 0.086 ns | 6_report.json, worst over both corners (reset removal, fast corner) |
+| setup slack | 0.828 ns | 6_report.json, worst over both corners (count_q to expired_q, slow corner) |
+| hold slack | 0.149 ns | 6_report.json, worst over both corners (start_sync_q to start_last_q, fast corner) |
 | clock | 8 ns | 6_final.sdc |
 | derate | 5 % | 6_final.sdc |
-| cells | 241 | 6_report.json, tap cells included, fill cells not |
-| area | 2392 µm² | 6_report.json, standard cells |
+| cells | 304 | 6_report.json, tap cells included, fill cells not |
+| area | 2887 µm² | 6_report.json, standard cells |
 
-Run: `make flow` at commit e488c33, 1 min 26 s on 2 cores.
+Run: `signoff sim signoff/diasquare.toml flow` at commit 65e6b3d, 1 min 43 s on 2 cores.
+
+The worst setup path is the 10-bit count's decrement, a ripple of half adders (about 0.44 ns each
+at the slow corner), into the registered end of the count. NAZ or NI above 1023 cycles adds one
+more half adder, so we expect about 0.4 ns to spare there. That count was not run through the flow.
