@@ -19,18 +19,19 @@ module trim_ctrl (
   output logic       cal_done
 );
 
-  // Auto-zero before the first decision. The comparator's offset storage must converge from
-  // power-up (cal_busy enables it), and the park and the step to code 0 settle inside it.
-  // 384 cycles (3.07 us) is the comparator's provisional acquisition time.
-  localparam int unsigned NAZ = 384;
+  // Auto-zero before the first decision, which also covers the park and the step to code 0. The
+  // comparator resets its offset storage directly for about 0.45 us after cal_busy rises and then
+  // through its slow reset (1.2 us at tt); 640 cycles (5.12 us) give the direct sample's noise almost
+  // four of those time constants to fade.
+  localparam int unsigned NAZ = 640;
 
   // Auto-zero from every code step to the integration. Four times the slowest settling of a step
   // to a quarter LSB (35.0 ns, 31 to 0 at ss_hot, extracted core) is 140 ns, and 19 cycles (152 ns)
   // keep a cycle and a half over it. The comparator needs at least 8 cycles of az.
   localparam int unsigned NS = 19;
 
-  // Integration window, az low up to the strobe. 640 cycles (5.12 us) average the output's own
-  // noise at rest (2 to 3 LSB rms wideband) down to about a tenth of a step per decision.
+  // Integration window, az low up to the strobe. 640 cycles (5.12 us) bring the macro's own noise
+  // at rest under the comparator's, whose stored correction sets the rest of a decision's noise.
   localparam int unsigned NI = 640;
 
   // The latch resolves within the strobe's own cycle, and cmp then takes two more cycles through

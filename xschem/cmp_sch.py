@@ -5,28 +5,29 @@ from schematic import Schematic
 
 P = dict(
     # input switches, pfet_01v8
-    wsw=1, lsw=0.15,
+    wsw=1.5, wsa=0.42, lsw=0.15,
     # first stage: lvt pair, resistor loads
-    w1=4, l1=0.15, nf1=1, r1w=1, r1l=7.7,
+    w1=3.6, l1=0.15, nf1=1, r1w=1, r1l=7.7,
     # second stage: lvt pair, resistor loads
-    w2=8, l2=0.5, r2w=1, r2l=38,
+    w2=8, l2=0.5, r2w=1, r2l=50,
     # offset storage and its slow reset
-    wcs=31, rsw=0.35, rsl=215,
+    wcs=36, rsw=0.35, rsl=510,
     # start of the first auto-zero: fast reset for about 0.45 us after en rises
     wtn=0.42, ltn=2.4, wct=16,
     # integrator: nfet pair, pfet current copiers
-    w3=2, l3=4, wc=1, lc=4, wcg=22, wci=16, wcs3=0.42,
+    w3=4, l3=8, wc=2, lc=8, wcg=22, wci=12, wcs3=0.42,
     # tails: nfet_01v8 L 2 from the bias diode (W 2 / L 2)
     wb=8, wt1=25.7, wt2=12.7, lt1=0.5, wt3=1.76, lt=2,
     # bias resistor and reference divider
+    wen=4, len=0.5,
     rbw=1, rbl=135, rvw=0.35, rtl=26, rml=19, rbtl=29,
     # integrator common mode: pfet_01v8_lvt pair on op, on against cref, its half-current mirrored into the tail
     wqa=2, wqb=4, lq=0.5, wqt=4, wqd=1, wbn=0.69, wbpd=2,
     # latch and logic
-    wli=8, lli=1, wlt=2, wln=1, wlp=1,
+    wli=8, lli=1, wlt=2, wln=2, wlp=2, lx=0.3,
     wgn=0.42, wgp=0.84, lg=0.15,
     # az delay, about 12 ns: res_high_po into MIM
-    rdw=0.35, rdl=65, wcd=12,
+    rdw=0.35, rdl=65, wcd=16,
 )
 for a in sys.argv[2:]:
     k, v = a.split('='); P[k] = float(v) if '.' in v else int(v)
@@ -45,6 +46,15 @@ def nand(name, x, y, a, b, z):
     mos('pfet_01v8_hvt', f'{name}PB', x+100, y-60, z, b, 'VDD', 'VDD', P['wgp'], P['lg'])
     mos('nfet_01v8', f'{name}NA', x, y+60, z, a, f'{name.lower()}s', 'VSS', P['wgn'], P['lg'])
     mos('nfet_01v8', f'{name}NB', x, y+160, f'{name.lower()}s', b, 'VSS', 'VSS', P['wgn'], P['lg'])
+
+
+def nor3(name, x, y, a, b, c, z):
+    mos('pfet_01v8_hvt', f'{name}PA', x, y-260, f'{name.lower()}s', a, 'VDD', 'VDD', P['wgp'], P['lg'])
+    mos('pfet_01v8_hvt', f'{name}PB', x, y-160, f'{name.lower()}t', b, f'{name.lower()}s', 'VDD', P['wgp'], P['lg'])
+    mos('pfet_01v8_hvt', f'{name}PC', x, y-60, z, c, f'{name.lower()}t', 'VDD', P['wgp'], P['lg'])
+    mos('nfet_01v8', f'{name}NA', x, y+60, z, a, 'VSS', 'VSS', P['wgn'], P['lg'])
+    mos('nfet_01v8', f'{name}NB', x+100, y+60, z, b, 'VSS', 'VSS', P['wgn'], P['lg'])
+    mos('nfet_01v8', f'{name}NC', x+200, y+60, z, c, 'VSS', 'VSS', P['wgn'], P['lg'])
 
 
 def nor(name, x, y, a, b, z):
@@ -78,7 +88,7 @@ nor('GX', x0 + 3600, y0, 'firstend', 'firstb', 'first')
 nor('GV', x0 + 3800, y0, 'enb', 'first', 'firstb')
 nand('GK', x0 + 4000, y0, 'store', 'first', 'copyb')
 inv('IK', x0 + 4200, y0 + 400, 'copyb', 'copy')
-nand('GR', x0 + 4400, y0, 'az', 'firstb', 'rstb')
+nand('GR', x0 + 4400, y0, 'sel', 'copyb', 'rstb')
 inv('IR', x0 + 4600, y0 + 400, 'rstb', 'rst')
 text("Control. store is az with its rising edge delayed by four slow inverters (about 1.5 ns) and its falling edge not:\n"
      "the offset storage closes only after the first stage has settled on its own offset, and opens before the\n"
@@ -87,23 +97,24 @@ text("Control. store is az with its rising edge delayed by four slow inverters (
 
 # ---- bias and reference -------------------------------------------------------------------------
 xb, yb = -1000, -400
-mos('pfet_01v8', 'MBE', xb, yb, 'rb', 'enb', 'VDD', 'VDD', P['wb'], P['lg'])
+mos('pfet_01v8_hvt', 'MBE', xb, yb, 'rb', 'enb', 'VDD', 'VDD', P['wen'], P['len'])
 res('RB', xb + 20, yb + 150, 'rb', 'nb', 'VSS', P['rbw'], P['rbl'])
 mos('nfet_01v8', 'MB', xb, yb + 300, 'nb', 'nb', 'VSS', 'VSS', P['wb'], P['lt'])
 mos('nfet_01v8', 'MBO', xb + 200, yb + 300, 'nb', 'enb', 'VSS', 'VSS', P['wgn'], P['lg'])
-mos('pfet_01v8', 'MVE', xb + 400, yb, 'vt', 'enb', 'VDD', 'VDD', P['wb'], P['lg'])
+mos('pfet_01v8_hvt', 'MVE', xb + 400, yb, 'vt', 'enb', 'VDD', 'VDD', P['wen'], P['len'])
 res('RVT', xb + 420, yb + 150, 'vt', 'vref', 'VSS', P['rvw'], P['rtl'])
 res('RVM', xb + 420, yb + 300, 'vref', 'cref', 'VSS', P['rvw'], P['rml'])
 res('RVB', xb + 420, yb + 450, 'cref', 'VSS', 'VSS', P['rvw'], P['rbtl'])
 mos('nfet_01v8', 'MBN', xb + 200, yb + 600, 'pb', 'nb', 'VSS', 'VSS', P['wbn'], P['lt'])
 mos('pfet_01v8', 'MBP', xb + 200, yb + 750, 'pb', 'pb', 'VDD', 'VDD', P['wbpd'], P['lt'])
+mos('pfet_01v8', 'MBQ', xb + 400, yb + 750, 'pb', 'en', 'VDD', 'VDD', P['wgn'], P['lg'])
 text("Bias: RB into the diode MB, about 24 uA at tt, switched by MBE; MBO holds nb at VSS when off so that every tail\n"
      "is off. vref, 0.65 VDD from RVT and RVB, is the integrator's input common mode.", xb, yb - 200)
 
 # ---- input switches and first stage -------------------------------------------------------------
 xi, yi = 0, -400
 mos('pfet_01v8', 'MSP', xi, yi, 'gp', 'swp', 'inp', 'VDD', P['wsw'], P['lsw'])
-mos('pfet_01v8', 'MSA', xi + 200, yi, 'gp', 'swa', 'inn', 'VDD', P['wsw'], P['lsw'])
+mos('pfet_01v8', 'MSA', xi + 200, yi, 'gp', 'swa', 'inn', 'VDD', P['wsa'], P['lsw'])
 mos('pfet_01v8', 'MSN', xi + 400, yi, 'gn', 'enb', 'inn', 'VDD', P['wsw'], P['lsw'])
 res('R1P', xi + 20, yi + 200, 'VDD', 'a1p', 'VSS', P['r1w'], P['r1l'])
 res('R1N', xi + 220, yi + 200, 'VDD', 'a1n', 'VSS', P['r1w'], P['r1l'])
@@ -165,16 +176,16 @@ mos('pfet_01v8', 'MLX', xl, yl, 'x1', 'clk', 'VDD', 'VDD', P['wlp'], P['lg'])
 mos('pfet_01v8', 'MLY', xl + 200, yl, 'x2', 'clk', 'VDD', 'VDD', P['wlp'], P['lg'])
 mos('pfet_01v8', 'MLA', xl + 400, yl, 'y1', 'clk', 'VDD', 'VDD', P['wlp'], P['lg'])
 mos('pfet_01v8', 'MLB', xl + 600, yl, 'y2', 'clk', 'VDD', 'VDD', P['wlp'], P['lg'])
-mos('pfet_01v8', 'MLC', xl + 400, yl + 150, 'y1', 'y2', 'VDD', 'VDD', P['wlp'], P['lg'])
-mos('pfet_01v8', 'MLD', xl + 600, yl + 150, 'y2', 'y1', 'VDD', 'VDD', P['wlp'], P['lg'])
-mos('nfet_01v8', 'MLE', xl + 400, yl + 300, 'y1', 'y2', 'x1', 'VSS', P['wln'], P['lg'])
-mos('nfet_01v8', 'MLF', xl + 600, yl + 300, 'y2', 'y1', 'x2', 'VSS', P['wln'], P['lg'])
+mos('pfet_01v8', 'MLC', xl + 400, yl + 150, 'y1', 'y2', 'VDD', 'VDD', P['wlp'], P['lx'])
+mos('pfet_01v8', 'MLD', xl + 600, yl + 150, 'y2', 'y1', 'VDD', 'VDD', P['wlp'], P['lx'])
+mos('nfet_01v8', 'MLE', xl + 400, yl + 300, 'y1', 'y2', 'x1', 'VSS', P['wln'], P['lx'])
+mos('nfet_01v8', 'MLF', xl + 600, yl + 300, 'y2', 'y1', 'x2', 'VSS', P['wln'], P['lx'])
 mos('nfet_01v8_lvt', 'MLP', xl, yl + 450, 'x1', 'op', 'tl', 'VSS', P['wli'], P['lli'])
 mos('nfet_01v8_lvt', 'MLN', xl + 200, yl + 450, 'x2', 'on', 'tl', 'VSS', P['wli'], P['lli'])
 mos('nfet_01v8', 'MLT', xl + 100, yl + 600, 'tl', 'clk', 'VSS', 'VSS', P['wlt'], P['lg'])
 inv('IY1', xl + 800, yl, 'y1', 'w1')
 inv('IY2', xl + 800, yl + 400, 'y2', 'w2')
-nor('GQ', xl + 1000, yl + 200, 'w2', 'qb', 'q')
+nor3('GQ', xl + 1000, yl + 200, 'w2', 'qb', 'enb', 'q')
 nor('GB', xl + 1000, yl + 700, 'w1', 'q', 'qb')
 inv('IQ1', xl + 1300, yl, 'q', 'decb')
 inv('IQ2', xl + 1500, yl, 'decb', 'dec')

@@ -25,8 +25,8 @@ SETTLE_NS = 35.0
 AZ_MIN_CYCLES = 8
 NI_BENCH = 640
 
-# decision noise at the comparator after NI_BENCH cycles of integration, sigma in LSB
-DECISION_NOISE_LSB = {"tt": 0.10, "ss_cold": 0.10, "ss_hot": 0.10, "ff_hot": 0.10, "sf_cold": 0.10}
+# decision noise after NI_BENCH cycles of integration, sigma in steps (benches/decision_noise.py)
+DECISION_NOISE_LSB = {"tt": 0.098, "ss_cold": 0.070, "ss_hot": 0.156, "ff_hot": 0.190, "sf_cold": 0.069}
 NOISE_SIGMAS = 4
 COMPARATOR_OFFSET_LSB = 0.3
 

@@ -130,11 +130,21 @@ module trim_ctrl_tb;
 
   // Under noise a calibration may end one code from the noiseless search, on the pair of codes
   // whose separating trial (the one of larger magnitude) lies within 4 sigma of zero.
+  // A noisy search may end away from the noiseless one only through decisions whose trials lie
+  // within the noise of zero: every code between the two results, but the one nearest zero, must.
   function automatic bit noise_move(input integer got_value, input integer expected_value);
-    integer trial;
-    if (got_value - expected_value != 1 && expected_value - got_value != 1) return 1'b0;
-    trial = (got_value * got_value > expected_value * expected_value) ? got_value : expected_value;
-    return table_nv[trial + 31] <= noise_limit_nv && table_nv[trial + 31] >= -noise_limit_nv;
+    integer low, high, nearest;
+    if (got_value == expected_value) return 1'b0;
+    low = (got_value < expected_value) ? got_value : expected_value;
+    high = (got_value < expected_value) ? expected_value : got_value;
+    nearest = (low * low < high * high) ? low : high;
+    if (low <= 0 && high >= 0) nearest = 0;
+    for (int k = low; k <= high; k++) begin
+      if (k != nearest && (table_nv[k + 31] > noise_limit_nv || table_nv[k + 31] < -noise_limit_nv)) begin
+        return 1'b0;
+      end
+    end
+    return 1'b1;
   endfunction
 
   // stimulus steps
