@@ -7,8 +7,20 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist typ corners mc trim crossings test layout pex model logic flow signoff-runs schematic-run datasheet clean
+# The project's Python is a virtual environment with pytest, numpy and matplotlib (make venv, or the
+# README's set-up line). It stands first on PATH for every target, so signoff's benches and post
+# scripts run in it too.
+VENV := $(CURDIR)/.venv
+export PATH := $(VENV)/bin:$(PATH)
+
+.PHONY: venv decision-noise netlist typ corners mc trim crossings test layout pex model logic flow signoff-runs schematic-run datasheet clean
 netlist: $(NETLISTS) build/netlist/core.spice
+
+venv: $(VENV)/bin/python3
+
+$(VENV)/bin/python3:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check --no-cache-dir pytest numpy matplotlib
 
 # xschem netlists each leaf headless as a subcircuit; a netlist that does not end in .ends is refused.
 build/netlist/%.spice: xschem/%.sch
@@ -20,7 +32,7 @@ build/netlist/%.spice: xschem/%.sch
 SIM := signoff sim $(CONFIG)
 
 # The whole multiplier at typical: the 9 x 9 grid, FS, k, nonlinearity, power, and a plot.
-typ: netlist layout
+typ: netlist layout | venv
 	$(SIM) dc --corner tt
 	$(SIM) power --corner tt
 	$(PYTHON) benches/typ_report.py
@@ -50,7 +62,7 @@ crossings: netlist layout
 
 # The project's tests: the product's pytest tests, the sign-off of every configuration, the open items.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlist layout
+test: netlist layout | venv
 	$(PYTHON) -m pytest -q tests
 	commit="$$($(COMMIT))"; status=0; for config in $(CONFIGS); do signoff run $$config || status=1; \
 	  echo "$$commit" >build/signoff/$$(basename $$config .toml)/commit.txt; done; \
@@ -93,6 +105,13 @@ logic:
 
 flow:
 	$(SIM) flow
+
+# The self-calibration's decision noise: the macro's output noise at rest and the comparator's own,
+# at the five corners, combined for trim_ctrl's integration window.
+NOISE_RUN ?= build/signoff/diasquare.noise
+decision-noise: netlist layout | venv
+	$(call recorded,$(SIM) rest_noise cmp_noise -j $(JOBS) --out $(NOISE_RUN),$(NOISE_RUN))
+	$(PYTHON) benches/decision_noise.py $(NOISE_RUN)
 
 # The model from its block runs (figures at tt), its plot against the transistors, and the
 # correlator's bias for each sample of a trim run that TRIM names

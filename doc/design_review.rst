@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan went through four reviews: R1 to R11 before the first cut, R12 to R19 (with the case
+The plan went through five reviews: R1 to R11 before the first cut, R12 to R19 (with the case
 on the transconductors' swing) after it, a third from R20 on, on the drawn core and the plan of
-the model and the logic, and a fourth from R27 on, on the plan beyond the specification (margin,
-the comparator and the self-calibration). Each finding below has its failing case, its severity,
+the model and the logic, a fourth from R27 on, on the plan beyond the specification (margin,
+the comparator and the self-calibration), and a fifth from R32 on, on the margin landing and the
+plan of the drawn blocks, the top level and power-down. Each finding below has its failing case, its severity,
 the fix or the reason for none, the test or run that covers it, and the result now.
 
 Unless a row says otherwise, "CI" is the run of ``.ci/run`` on a clean clone with an empty HOME at
@@ -255,12 +256,14 @@ check is missing), low (a stretch row or cost only).
      - the residual is budgeted at each corner's own conditions as the step, the comparator's offset
        and three sigma of the decision noise from .noise through the comparator's bandwidth; each
        bit gets enough independent looks to bring that noise under a tenth of a step
-     - the comparator's block bench and the closed-loop bench ``selfcal`` (rows selfcal_offset and
-       selfcal_code), at tt and the hot corners
-     - not built yet: the comparator and the closed loop are the next step. Note for its estimate:
-       the tap capacitor of this step (failure 36) moves the tap's noise corner from about 4 to
-       10 MHz, so the output noise at rest that the comparator integrates must be read again from
-       .noise on this netlist
+     - ``make decision-noise`` (rest_noise and cmp_noise at the five corners, combined by
+       ``benches/decision_noise.py``); the logic bench with that noise; the closed-loop bench
+       ``selfcal`` (rows selfcal_offset and selfcal_code) with noise injected at that density
+     - built as an integrating comparator: one strobe a bit after 5.12 us of integration, which
+       averages the output's noise at rest (21 to 34 nV/rtHz) with no 1-bit loss. DECISION_NOISE_ROW
+       The residual budget (step + comparator offset + 3 sigma) closes at tt and the cold corners
+       and not at the hot ones (doc/logic.md, Decision noise; failures 56 to 58; listed as
+       decision_noise in signoff/pending)
    * - R28
      - A largest step under 0.45 % FS cannot give four untrimmed sigma on ss: the range is at most 31
        largest steps, and the step spread over the corners (0.32 % FS at ff_hot against 0.40 on ss)
@@ -284,9 +287,12 @@ check is missing), low (a stretch row or cost only).
      - trim_ctrl asserts az in the first part of every settle window and releases it a few cycles
        before each strobe, so a correction is held for a few cycles and each decision gets its own
      - the logic bench with az in every window, and the comparator's offset bench with trim_ctrl's
-       hold time at ff_hot
-     - not built yet: the comparator, its offset bench and trim_ctrl's az in every window are the
-       next step
+       hold time at every corner (row cmp_offset, 30 seeds)
+     - trim_ctrl asserts az for 19 cycles at every code step and releases it NI = 640 cycles before
+       the strobe: with an integrating comparator the hold is the integration window, not a few
+       cycles. The correction is held on 2.6 pF in series with the signal (q floats, so leakage
+       enters through the gain to q, 10 to 15) and in current copiers whose gates' leakage enters
+       through gm_copier/gm_pair and that gain. cmp_offset: CMP_OFFSET_ROW
    * - R30
      - Bandwidth bought with pin capacitance, and every redraw of the netlist, can flip the
        feedthrough row: CI read 3.17 % FS and another 30-seed draw 3.79 against 4, and 20 % less
@@ -308,5 +314,64 @@ check is missing), low (a stretch row or cost only).
      - the comparator's budget bounds the input-referred error of the decision in progress for a
        quarter-LSB input; the injection at az release is counted in the residual offset on 30 seeds;
        kickback on Vout is printed, not bounded
-     - the comparator's block bench
-     - not built yet: the comparator is the next step
+     - the comparator's block bench ``cmp_decide`` (rows cmp_decides, cmp_speed, cmp_progress) and
+       ``cmp_offset`` (release injection included)
+     - CMP_DECIDE_ROW
+   * - R32
+     - The start-up row cannot see the trim DAC's bandgap: the bench runs at code 0, where every
+       bit dumps its current to VDD
+     - medium
+     - the start-up bench at code +31, the trim pins following the ramping supply
+     - the startup row at code +31
+     - not built yet: a later step (the trim settled on the schematic)
+   * - R33
+     - Extracting trimdac and bias breaks the stability and headroom benches, which find devices by
+       instance name
+     - high
+     - both benches find devices by their nets; the layouts label pg, w, st, sk, gu, na and nb
+     - both benches on the schematic and on a netlist with renamed instances
+     - not built yet: a later step (the trim settled on the schematic)
+   * - R34
+     - A calibration can run while the macro is powered down or still waking, and would then end
+       at +31 or -31
+     - high
+     - trim_ctrl gets a synchronised pd and a wake count; cal_start waits for it, pd aborts a
+       calibration and restores the held code
+     - logic-bench cases for pd, and a selfcal run that starts from pd
+     - not built yet: the power-down mode is a later step
+   * - R35
+     - The 10 us wake budget cannot close: gu is about 16 pF fed by 1.4 to 2.1 uA
+     - medium
+     - wake_time budgeted at 20 us to a quarter LSB at code +31 and -31, or a wake assist on gu
+     - wake_time at every corner
+     - not built yet: the power-down mode is a later step
+   * - R36
+     - The closed-loop self-calibration at every corner on a few seeds does not fit CI: 8 to 34 us of
+       transient a calibration at 0.6 CPU-minutes a simulated microsecond
+     - medium
+     - CI runs the closed loop on one seed a corner, at fewer corners where the budget written
+       before the bench demands; the noise statistics are the logic bench's at the real integration;
+       ``make selfcal`` runs 30 seeds at tt and ff_hot outside CI
+     - the CPU budget in doc/logic.md; the selfcal rows in CI; ``make selfcal``
+     - SELFCAL_ROW
+   * - R37
+     - The self-calibration's residual budget sums past 0.75 % FS with a comparator at 0.25 % FS
+     - medium
+     - the comparator's residual offset held at 0.13 % FS (29 uV at ff_hot) over 30 seeds, release
+       injection and latch included
+     - cmp_offset (30 seeds at every corner, 29 uV at every corner) and selfcal_offset
+     - CMP_BUDGET_ROW
+   * - R38
+     - The largest trim step reaches 0.488 % FS of 0.5 on another draw of 30 seeds
+     - medium
+     - the unit array's matching improves before the DAC is drawn; the largest step held on 100 seeds
+       at tt and ss_cold outside CI, mean + 3 sigma at most 0.47 % FS
+     - those 100-seed runs
+     - not built yet: a later step (the trim settled on the schematic)
+   * - R39
+     - The production search leaves up to a full step of residual, which the LMS loop pays for
+     - medium
+     - the production procedure ends by measuring the code one above the search's result and
+       keeping the nearer
+     - offset_trimmed on the trim bench, and the product's tests of the new step
+     - not built yet: a later step (the trim settled on the schematic)

@@ -9,18 +9,22 @@ P = dict(
     # first stage: lvt pair, resistor loads
     w1=3.6, l1=0.15, nf1=1, r1w=1, r1l=7.7,
     # second stage: lvt pair, resistor loads
-    w2=8, l2=0.5, r2w=1, r2l=50,
+    w2=16, l2=1, r2w=1, r2l=44,
     # offset storage and its slow reset
     wcs=36, rsw=0.35, rsl=510,
     # start of the first auto-zero: fast reset for about 0.45 us after en rises
     wtn=0.42, ltn=2.4, wct=16,
+    # storage reset switches: pfet_01v8_lvt, to pass vref at 1.62 V, -20 C
+    wqs=1, lqs=0.35,
+    # coarse offset loop: aux pair on the first stage, its gates held on MIM after the direct reset
+    wa=8, la=1, wta=13.4, wca=32, wah=0.42, lah=0.5,
     # integrator: nfet pair, pfet current copiers
-    w3=4, l3=8, wc=2, lc=8, wcg=22, wci=12, wcs3=0.42,
+    w3=2, l3=8, wc=4, lc=8, wcg=22, wci=12, wcs3=0.42,
     # tails: nfet_01v8 L 2 from the bias diode (W 2 / L 2)
     wb=8, wt1=25.7, wt2=12.7, lt1=0.5, wt3=1.76, lt=2,
     # bias resistor and reference divider
     wen=4, len=0.5,
-    rbw=1, rbl=135, rvw=0.35, rtl=26, rml=19, rbtl=29,
+    rbw=1, rbl=135, rvw=0.35, rtl=19, rbtl=55, wcrn=0.7,
     # integrator common mode: pfet_01v8_lvt pair on op, on against cref, its half-current mirrored into the tail
     wqa=2, wqb=4, lq=0.5, wqt=4, wqd=1, wbn=0.69, wbpd=2,
     # latch and logic
@@ -90,10 +94,11 @@ nand('GK', x0 + 4000, y0, 'store', 'first', 'copyb')
 inv('IK', x0 + 4200, y0 + 400, 'copyb', 'copy')
 nand('GR', x0 + 4400, y0, 'sel', 'copyb', 'rstb')
 inv('IR', x0 + 4600, y0 + 400, 'rstb', 'rst')
-text("Control. store is az with its rising edge delayed by four slow inverters (about 1.5 ns) and its falling edge not:\n"
-     "the offset storage closes only after the first stage has settled on its own offset, and opens before the\n"
-     "inputs move. sel is az with its falling edge delayed: gp returns to inp only after the storage has let go.\n"
-     "Static CMOS, nfet_01v8 W 0.42 and pfet_01v8_hvt W 0.84 at L 0.15, so that the cell leaks little when off.", x0, y0 + 600)
+text("Control. azd is az through RD on CD (about 15 ns). store = az and azd closes the offset storage once the first\n"
+     "stage has settled on its own offset and opens it at once when az falls; sel = az or azd lets the inputs back\n"
+     "to inp and opens the integrator reset only after that. first is high from en until the first az ends: the\n"
+     "current copiers take the integrator's offset current then (copy), and in every later az window the integrator\n"
+     "is reset instead (rst = sel, not copy). Static CMOS, nfet_01v8 W 0.42 and pfet_01v8_hvt W 0.84 at L 0.15.", x0, y0 + 600)
 
 # ---- bias and reference -------------------------------------------------------------------------
 xb, yb = -1000, -400
@@ -103,13 +108,17 @@ mos('nfet_01v8', 'MB', xb, yb + 300, 'nb', 'nb', 'VSS', 'VSS', P['wb'], P['lt'])
 mos('nfet_01v8', 'MBO', xb + 200, yb + 300, 'nb', 'enb', 'VSS', 'VSS', P['wgn'], P['lg'])
 mos('pfet_01v8_hvt', 'MVE', xb + 400, yb, 'vt', 'enb', 'VDD', 'VDD', P['wen'], P['len'])
 res('RVT', xb + 420, yb + 150, 'vt', 'vref', 'VSS', P['rvw'], P['rtl'])
-res('RVM', xb + 420, yb + 300, 'vref', 'cref', 'VSS', P['rvw'], P['rml'])
-res('RVB', xb + 420, yb + 450, 'cref', 'VSS', 'VSS', P['rvw'], P['rbtl'])
+res('RVB', xb + 420, yb + 300, 'vref', 'VSS', 'VSS', P['rvw'], P['rbtl'])
+mos('nfet_01v8', 'MCRN', xb + 600, yb + 600, 'cref', 'nb', 'VSS', 'VSS', P['wcrn'], P['lt'])
+mos('pfet_01v8_lvt', 'MCR', xb + 600, yb + 400, 'cref', 'cref', 'VDD', 'VDD', P['wc'], P['lc'])
 mos('nfet_01v8', 'MBN', xb + 200, yb + 600, 'pb', 'nb', 'VSS', 'VSS', P['wbn'], P['lt'])
 mos('pfet_01v8', 'MBP', xb + 200, yb + 750, 'pb', 'pb', 'VDD', 'VDD', P['wbpd'], P['lt'])
 mos('pfet_01v8', 'MBQ', xb + 400, yb + 750, 'pb', 'en', 'VDD', 'VDD', P['wgn'], P['lg'])
-text("Bias: RB into the diode MB, about 24 uA at tt, switched by MBE; MBO holds nb at VSS when off so that every tail\n"
-     "is off. vref, 0.65 VDD from RVT and RVB, is the integrator's input common mode.", xb, yb - 200)
+text("Bias: RB (44 kOhm) into the diode MB, about 23 uA at tt, switched by MBE; MBO holds nb at VSS when off so that\n"
+     "every tail is off. MBE, MVE are hvt (W 4 / L 0.5): at ff_hot, 100 C a regular W 2 / L 0.15 leaked 0.6 uA each.\n"
+     "vref (0.75 VDD) is the integrator's input level: high enough for the storage's pfet switches to pass it at\n"
+     "1.62 V, -20 C. cref, the integrator's output common mode, is a copier's twin MCR at 2 uA, so the common-mode\n"
+     "loop runs the copiers at the current they were sized for at every corner. MBQ holds pb at VDD off.", xb, yb - 200)
 
 # ---- input switches and first stage -------------------------------------------------------------
 xi, yi = 0, -400
@@ -127,12 +136,39 @@ mos('nfet_01v8_lvt', 'M3', xi + 400, yi + 400, 'b1n', 'a1p', 't2', 'VSS', P['w2'
 mos('nfet_01v8_lvt', 'M4', xi + 600, yi + 400, 'b1p', 'a1n', 't2', 'VSS', P['w2'], P['l2'])
 mos('nfet_01v8', 'MT2', xi + 500, yi + 600, 't2', 'nb', 'VSS', 'VSS', P['wt2'], P['lt1'])
 
+# coarse offset loop: during the direct reset the aux pair pulls the first stage's offset out of b1
+text("Coarse offset loop. The input pair's own mismatch (lvt W 3.6 / L 0.15: 7.5 mV a device) times the gain to b1\n"
+     "pushed b1 out of the second stage's range on some seeds. While the direct reset runs, b1p and b1n drive the\n"
+     "gates of MA2, MA1 (nfet_01v8 W 8 / L 1, 20 uA tail), which pull the offset's current back out of a1 with a loop\n"
+     "gain near 5; then MAP, MAN hold the gates on CAP, CAN (2 pF) for the calibration. MAP, MAN sit next to the held\n"
+     "gates, switch only at fast's end and are hvt W 0.42 / L 0.5: lvt W 1 / L 0.35 there leaked 4 pA of difference at\n"
+     "ff_hot, 100 C, 44 uV in a window on 0.5 pF. What is left, and the held gates' kT/C, is a static offset that the\n"
+     "storage takes out.", xi + 700, yi - 1500)
+mos('nfet_01v8', 'MA1', xi + 800, yi - 1200, 'a1n', 'gap', 'ta', 'VSS', P['wa'], P['la'])
+mos('nfet_01v8', 'MA2', xi + 1000, yi - 1200, 'a1p', 'gan', 'ta', 'VSS', P['wa'], P['la'])
+mos('nfet_01v8', 'MTA', xi + 900, yi - 1000, 'ta', 'nb', 'VSS', 'VSS', P['wta'], P['lt'])
+mos('pfet_01v8_hvt', 'MAP', xi + 800, yi - 800, 'gan', 'fastb', 'sap', 'VDD', P['wah'], P['lah'])
+mos('pfet_01v8_lvt', 'MBPA', xi + 800, yi - 650, 'sap', 'storeb', 'b1p', 'VDD', P['wqs'], P['lqs'])
+mos('pfet_01v8_hvt', 'MAN', xi + 1000, yi - 800, 'gap', 'fastb', 'san', 'VDD', P['wah'], P['lah'])
+mos('pfet_01v8_lvt', 'MBNA', xi + 1000, yi - 650, 'san', 'storeb', 'b1n', 'VDD', P['wqs'], P['lqs'])
+cap('CAP', xi + 1200, yi - 800, 'gan', 'VSS', P['wca'])
+cap('CAN', xi + 1400, yi - 800, 'gap', 'VSS', P['wca'])
+
+text("Input switches, pfet_01v8 L 0.15: MSP (inp to gp) and MSN (inn to gn) W 1.5, MSA (inn to gp, az) W 0.42. Their\n"
+     "on-resistance was three quarters of the first stage's noise at W 0.84; W 1.5 keeps every input under 10 fF\n"
+     "(9.9 fF on inn in az at ss_hot, where both gates hang on it). During az both gates see inn, so the stored\n"
+     "correction is the comparator's own offset and never Vout.\n"
+     "M1, M2: nfet_01v8_lvt W 3.6 / L 0.15, 80 uA each at tt. lvt for its flicker (a quarter of nfet_01v8's at this size);\n"
+     "small because the input capacitance budget holds W.L, and R1 (2.5 kOhm, 0.2 V) keeps the gain at the drains\n"
+     "near 2.5, so Miller adds little. M3, M4: nfet_01v8_lvt W 16 / L 1, R2 14 kOhm (0.55 V): about 6 more, 10 to 15\n"
+     "to q over the corners; 80 mV of Vds over Vdsat left at ff_hot.", xi, yi - 350)
+
 # ---- offset storage with its slow reset ---------------------------------------------------------
 xs, ys = 900, -400
 cap('CSP', xs, ys, 'b1p', 'qp', P['wcs'])
 cap('CSN', xs + 200, ys, 'b1n', 'qn', P['wcs'])
-mos('pfet_01v8', 'MQP', xs, ys + 200, 'qp', 'storeb', 'rqp', 'VDD', P['wgn'], P['lg'])
-mos('pfet_01v8', 'MQN', xs + 200, ys + 200, 'qn', 'storeb', 'rqn', 'VDD', P['wgn'], P['lg'])
+mos('pfet_01v8_lvt', 'MQP', xs, ys + 200, 'qp', 'storeb', 'rqp', 'VDD', P['wqs'], P['lqs'])
+mos('pfet_01v8_lvt', 'MQN', xs + 200, ys + 200, 'qn', 'storeb', 'rqn', 'VDD', P['wqs'], P['lqs'])
 res('RQP', xs + 20, ys + 400, 'rqp', 'vref', 'VSS', P['rsw'], P['rsl'])
 res('RQN', xs + 220, ys + 400, 'rqn', 'vref', 'VSS', P['rsw'], P['rsl'])
 
@@ -142,10 +178,17 @@ mos('nfet_01v8', 'MTN', xs + 400, ys + 200, 'tn', 'nb', 'VSS', 'VSS', P['wtn'], 
 cap('CT', xs + 600, ys + 200, 'tn', 'VSS', P['wct'])
 nand('GF', xs + 400, ys + 500, 'en', 'tn', 'fastb')
 inv('IF', xs + 600, ys + 800, 'fastb', 'fast')
-mos('pfet_01v8', 'MFP', xs, ys + 600, 'qp', 'storeb', 'fqp', 'VDD', P['wgn'], P['lg'])
-mos('pfet_01v8', 'MFN', xs + 200, ys + 600, 'qn', 'storeb', 'fqn', 'VDD', P['wgn'], P['lg'])
-mos('pfet_01v8', 'MGP', xs, ys + 750, 'fqp', 'fastb', 'vref', 'VDD', P['wgn'], P['lg'])
-mos('pfet_01v8', 'MGN', xs + 200, ys + 750, 'fqn', 'fastb', 'vref', 'VDD', P['wgn'], P['lg'])
+mos('pfet_01v8_lvt', 'MFP', xs, ys + 600, 'qp', 'storeb', 'fqp', 'VDD', P['wqs'], P['lqs'])
+mos('pfet_01v8_lvt', 'MFN', xs + 200, ys + 600, 'qn', 'storeb', 'fqn', 'VDD', P['wqs'], P['lqs'])
+mos('pfet_01v8_lvt', 'MGP', xs, ys + 750, 'fqp', 'fastb', 'vref', 'VDD', P['wqs'], P['lqs'])
+mos('pfet_01v8_lvt', 'MGN', xs + 200, ys + 750, 'fqn', 'fastb', 'vref', 'VDD', P['wqs'], P['lqs'])
+
+text("Offset storage: CSP, CSN (MIM 36 x 36 um, 2.6 pF) hold b1 - q. In az q returns to vref through RQP, RQN\n"
+     "(474 kOhm) and MQP, MQN: 1.2 us, which averages the first stage's noise in the stored correction. The switches\n"
+     "are pfet_01v8_lvt W 1 / L 0.35: a regular pfet barely passes vref at 1.62 V, -20 C. For 0.45 us\n"
+     "after en rises (MTN from nb into CT until tn falls) MFP/MGP reset q directly, so the first az converges from\n"
+     "any state. Between az windows q floats on the caps, so the correction persists and each window refreshes it.\n"
+     "Its kT/C, referred through the gain to q, is 3.6 to 6.5 uV.", xs, ys - 250)
 
 # ---- integrator: pair into held current copiers -------------------------------------------------
 xg, yg = 1400, -400
@@ -170,6 +213,15 @@ mos('pfet_01v8_lvt', 'MQB', xg + 1100, yg + 150, 'VSS', 'on', 'cs', 'VDD', P['wq
 mos('pfet_01v8_lvt', 'MQR', xg + 1300, yg + 150, 'cb', 'cref', 'cs', 'VDD', P['wqb'], P['lq'])
 mos('nfet_01v8', 'MQD', xg + 1300, yg + 400, 'cb', 'cb', 'VSS', 'VSS', P['wqd'], P['lt'])
 
+text("Integrator: M5, M6 nfet_01v8 W 2 / L 8 (1 to 2 uA each) into MCP, MCN pfet_01v8_lvt W 4 / L 8, on CIN, CIP (0.3 pF\n"
+     "with the latch's gates). In the first az the copiers' gates follow their drains (MKP, MKN with MKPN, MKNN) and\n"
+     "CGP, CGN (1 pF) keep each side's current, the pair's and copiers' mismatch included. L 8 for output resistance:\n"
+     "at L 4 the copiers' 13 mV of mismatch, pulled level by the reset, gave 15 uV of offset through r_o. The sizes keep\n"
+     "M5, M6 0.18 V over Vdsat at sf_cold, where the slow lvt pfet sets the nodes lowest. The window then integrates\n"
+     "gm5 (q+ - q-): a gain of 900 to 1700 at the strobe after 5.12 us.\n"
+     "Common mode: MQA, MQB (pfet_01v8_lvt, gates on op, on) against MQR (on cref) steer MQT's current; MQR's half\n"
+     "feeds the diode MQD, whose mirror MT3 is the pair's tail, so the outputs sit at cref while they integrate.", xg, yg - 350)
+
 # ---- latch: StrongARM on the integrator, buffered into a NOR set-reset holding dec ------------------------------
 xl, yl = 3200, -400
 mos('pfet_01v8', 'MLX', xl, yl, 'x1', 'clk', 'VDD', 'VDD', P['wlp'], P['lg'])
@@ -189,5 +241,10 @@ nor3('GQ', xl + 1000, yl + 200, 'w2', 'qb', 'enb', 'q')
 nor('GB', xl + 1000, yl + 700, 'w1', 'q', 'qb')
 inv('IQ1', xl + 1300, yl, 'q', 'decb')
 inv('IQ2', xl + 1500, yl, 'decb', 'dec')
+
+text("Latch: a StrongARM on op, on (nfet_01v8_lvt W 8 / L 1 pair, 3 mV sigma, divided by the integrator's gain),\n"
+     "clocked by strobe when en; y1, y2 drive inverters into a NOR set-reset that holds dec until the next strobe and\n"
+     "is cleared to 0 while en is low. Loading y1, y2 with the set-reset's gates directly gave 4 to 16 mV of\n"
+     "state-dependent offset at ff_hot.", xl, yl - 300)
 
 sch.write(sys.argv[1])

@@ -26,7 +26,7 @@ AZ_MIN_CYCLES = 8
 NI_BENCH = 640
 
 # decision noise after NI_BENCH cycles of integration, sigma in steps (benches/decision_noise.py)
-DECISION_NOISE_LSB = {"tt": 0.098, "ss_cold": 0.070, "ss_hot": 0.156, "ff_hot": 0.190, "sf_cold": 0.069}
+DECISION_NOISE_LSB = {"tt": 0.116, "ss_cold": 0.085, "ss_hot": 0.181, "ff_hot": 0.200, "sf_cold": 0.083}
 NOISE_SIGMAS = 4
 COMPARATOR_OFFSET_LSB = 0.3
 

@@ -143,6 +143,10 @@ items, each with its reason, are in [signoff/pending](signoff/pending), which CI
 | iref | input | VDD | 20 µA reference current, sourced into the pin (the macro sinks it) |
 | trim5 | input | VDD, digital | sign of the trim code (1: negative) |
 | trim4..trim0 | input | VDD, digital | magnitude of the trim code; code −31..+31, a positive code raises Vout |
+| cal_en | input | VDD, digital | powers the self-calibration comparator (trim_ctrl's cal_busy); low in operation |
+| cmp_az | input | VDD, digital | the comparator's auto-zero (trim_ctrl's cmp_az); low in operation |
+| cmp_strobe | input | VDD, digital | the comparator decides on its rising edge (trim_ctrl's cmp_strobe); low in operation |
+| cmp | output | VDD, digital | the comparator's decision, 1 when outp > outn, held until the next strobe; 0 while cal_en is low |
 
 ## Quick start
 
@@ -152,7 +156,7 @@ is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that faile
 list.
 
 ```
-python3 -m pip install pytest numpy matplotlib && make typ     # set up, run the multiplier at typical
+python3 -m venv .venv && .venv/bin/pip install pytest numpy matplotlib && make typ   # set up, run at typical
 make test                                                      # the tests: pytest, then the sign-off
 ```
 
@@ -162,6 +166,7 @@ prints the grid, FS, k, the nonlinearity and the power, and writes
 
 | make target | what it does |
 |---|---|
+| `venv` | the virtual environment `.venv` with pytest, numpy and matplotlib, which every target puts first on PATH |
 | `typ` | the whole multiplier at tt, both inputs swept over ±150 mV (grid, FS, k, nonlinearity, power, plot) |
 | `corners` | the dc, ac, noise and headroom benches at the five corners |
 | `mc` | the trim bench at the five corners, 30 fixed mismatch seeds each |
@@ -172,6 +177,7 @@ prints the grid, FS, k, the nonlinearity and the power, and writes
 | `test` | pytest on the product code, then `signoff run` on every configuration in signoff/, then the open items |
 | `model` | the model bench at tt (figures, [doc/plots/model_vs_transistors.png](doc/plots/model_vs_transistors.png)) and the correlator bias over 2^16 MLT-3 symbols for each sample of a trim run: `make model TRIM=build/signoff/diasquare/spec/trim` |
 | `logic` | the trim logic's self-checking Icarus bench and its reset test |
+| `decision-noise` | the macro's output noise at rest and the comparator's own noise at the five corners, then the self-calibration's decision noise against a tenth of a step (`benches/decision_noise.py`) |
 | `flow` | the stock OpenROAD flow on trim_ctrl (sky130hd, slow and fast corners, 8 ns clock, 5 % derate) |
 | `signoff-runs` | `signoff run` on both configurations, each run's commit written beside it (tens of minutes on 3 cores) |
 | `schematic-run` | the benches with rows, every block schematic, into build/signoff/diasquare.schematic (tens of minutes on 3 cores) |

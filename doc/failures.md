@@ -507,3 +507,140 @@ named beside them.
   took about 20 ps off the worst hold path.
 - Fix: HOLD_SLACK_MARGIN = 0.15 in flow/config.mk, so repair aims above 0.1 ns: 0.149 ns after
   routing at 65e6b3d (start_sync_q to start_last_q, fast corner).
+
+## 48. The integrator's stage collapsed at the slow corners with pfet switches on its nodes
+
+- Seen: the comparator's first cut decided correctly at tt but its integrator outputs sat at 0.02 V
+  at ss_cold and sf_cold, with the pair's tail in triode (scratch bench of the acquisition and three
+  decisions).
+- Cause: the current copiers' gate switches were pfet_01v8 alone, and the nodes they pass sit near
+  0.5 V at 1.62 V, where a pfet with its gate at 0 V is off. The storage's reset switches were nfet
+  alone on the same ground: they could not pass the 1.05 V reference.
+- Fix: transmission gates on the copiers and the integrator's reset, pfet switches on the storage.
+
+## 49. The integrator's stored current drifted from decision to decision and diverged
+
+- Seen: six decisions at 0 V in a row gave +0.2, -4.4, +11.7, -44.6, +152 and -511 mV at the
+  integrator at ss_hot: an alternating growth of about 3.5 a decision.
+- Cause: the copiers re-took their currents in every 152 ns auto-zero window, so their gates shared
+  charge with integrator nodes that still held the last decision's swing, and the copier could not
+  settle back (250 ns) before the window closed. Each decision's result became the next one's
+  offset with a negative gain.
+- Fix: the copiers take the integrator's offset current once, in the first auto-zero after en (a
+  small latch marks it), and hold it for the whole calibration; every later window resets the
+  integrator's difference instead. Leakage on their 1 pF gates over a calibration is a few uV, and
+  enters the input divided by the copiers' gm over the pair's and by the first stages' gain.
+
+## 50. The latch decided against 4 mV at ff_hot
+
+- Seen: with 3.9 mV across the integrator at the strobe, dec came out 0 at ff_hot and tt; it came
+  right at 16 mV.
+- Cause: the StrongARM's outputs drove the NAND set-reset's gates directly, so the set-reset's last
+  state pulled one output harder than the other while they regenerated.
+- Fix: an inverter on each StrongARM output into a NOR set-reset, so both see the same load whatever
+  the last decision was.
+
+## 51. The first decision carried the copiers' mismatch as an offset
+
+- Seen: offset of 15.5 uV on one seed at ff_hot (cmp_offset, 30 seeds, sigma 7.5 uV); the
+  integrator's difference was 13.4 mV when the first integration began.
+- Cause: in the first auto-zero the copiers hold each node at its own diode voltage, and the reset
+  that levels the nodes ran only in later windows.
+- Fix: the reset also runs in the 15 ns between the copiers letting go and the inputs returning. The
+  offset's sigma fell to 6.9 uV; the rest was the next entry.
+
+## 52. The copiers' output resistance turned their mismatch into offset
+
+- Seen: after entry 51 the integrator still ramped at a constant 2.4 mV/us with 0 V in, 12 uV of
+  offset on that seed.
+- Cause: the reset levels the two nodes, which sat 13 mV apart while the copiers took their
+  currents, so each copier and pair device then runs at a Vds 6.7 mV away from the one it was
+  copied at. With 25 and 8 MOhm that is about 1 nA of difference.
+- Fix: copiers W 2 / L 8 and pair W 4 / L 8: half the mismatch and twice the output resistance. The
+  integrator's offset sigma fell to 3.4 uV at ff_hot.
+
+## 53. The comparator drew 15 uA when off
+
+- Seen: cmp_idle read 14.6 uA at tt and 73 uA at ff_hot.
+- Cause: the set-reset latch started metastable (no strobe while off) and drew crowbar current; the
+  common-mode amplifier's tail gate floated down when its bias diode had no current; and at ff_hot,
+  100 C the regular pfet W 2 / L 0.15 enable switches leaked 0.6 uA each.
+- Fix: the set-reset is cleared while en is low, MBQ holds the tail's gate at VDD, and the enable
+  switches are pfet_01v8_hvt W 4 / L 0.5: 3.7 nA at ff_hot.
+
+## 54. The input switches set the comparator's noise
+
+- Seen: 18.5 nV/rtHz at the input at 1 MHz (cmp_noise at tt), three quarters of it from the
+  pfet input switches (W 0.84) in series with the gates.
+- Cause: a W 0.84 / L 0.15 pfet at 1.6 V of Vsg is about 4 kOhm, 8 nV/rtHz a side.
+- Fix: MSP and MSN W 1.5, MSA (only on in az, where its noise is stored and averaged) W 0.42, and the
+  first pair W 3.6 to keep the inputs under 10 fF: 14.9 nV/rtHz.
+
+## 55. The storage's reset could not pass its reference at 1.62 V, -20 C
+
+- Seen: cmp_offset on 30 seeds gave up to 3 mV on a third of the seeds at ss_cold, ss_hot and
+  sf_cold, with negative gains, while tt and ff_hot were under 8 uV. The storage's difference at
+  q was still 47 mV half a microsecond after the direct reset.
+- Cause: vref was 0.65 VDD (1.05 V at 1.62 V), and the pfet reset switches have about 1 V of
+  threshold at ss, -20 C: the direct reset never closed and the slow one was ten times slower.
+- Fix: vref 0.75 VDD, and the integrator's output common mode from a copier's twin (MCR at 2 uA) in
+  place of 0.40 VDD, so that the pair under it keeps 0.2 V over Vdsat at ss_cold.
+
+## 56. Decision noise, first attempt: 0.120 to 0.229 of a step
+
+- Seen: `benches/decision_noise.py` on the rest_noise and cmp_noise runs of the comparator's second
+  cut (storage reset through 158 kOhm, 0.41 us; NAZ = 384) gave 0.120 of a step at tt, 0.085 at the
+  cold corners, 0.197 at ss_hot and 0.229 at ff_hot, against the aim of 0.1.
+- Cause: the stored correction averaged the first stage's noise (15 to 20 nV/rtHz) over only
+  0.41 us, 12 to 15 uV on its own, more than the macro's noise averaged over the 5.12 us window
+  (6 to 9 uV).
+- Fix tried: the next entry.
+
+## 57. Decision noise, second attempt: a slower storage
+
+- Seen: with the storage reset through 474 kOhm (1.2 us) and NAZ = 640 so that the first az still
+  converges, 0.097 at tt, 0.070 at the cold corners, 0.155 at ss_hot and 0.176 at ff_hot (M3, M4 at
+  W 16 / L 1, after the second stage's headroom at ff_hot was mended).
+- Cause: the stored correction's share fell to 10 to 15 uV; at the hot corners the first stage is
+  noisier (20 nV/rtHz) and its gain to the storage lower (10 against 14), so the storage's kT/C
+  (6 uV) and the correction still lead.
+- Fix tried: the next entry.
+
+## 58. Decision noise, third attempt: a longer window
+
+- Seen: the same estimate with NI = 960 and 1280 (7.7 and 10.2 us) gave 0.140 and 0.132 at ss_hot,
+  0.176 and 0.168 at ff_hot, on the first attempt's storage.
+- Cause: the window averages only the macro's part and the comparator's own noise inside it; the
+  stored correction and its kT/C do not fall with the window.
+- Outcome: NI stays 640, and the aim of a tenth of a step stays open at ss_hot and ff_hot
+  (signoff/pending, decision_noise). What would close it: a first stage with less noise than 10 fF
+  of input capacitance allows with these devices, more gain ahead of the storage, or a larger
+  storage capacitor with a slower reset and a longer first az.
+
+## 59. The input pair's offset drove the second stage out of its range on a sixth of the seeds
+
+- Seen: cmp_offset on 30 seeds a corner, after entry 55: met at tt, ss_hot and sf_cold, but 5 seeds
+  at ss_cold and 4 at ff_hot gave 40 uV to 3 mV, some with a negative gain. On ff_hot sample 4 b1's
+  difference was 114 mV with one side of the second pair carrying the whole tail.
+- Cause: the lvt input pair (W 3.6 / L 0.15, held there by the 10 fF input capacitance) has 7.5 mV
+  of sigma a device, and the 10 to 15 of gain to b1 turns a 3-sigma pair into 0.3 to 0.45 V. The
+  storage takes any difference, but the second stage has to stay linear under it.
+- Fix: a coarse offset loop, an aux pair on a1 whose gates follow b1 while the storage is reset
+  directly and are then held for the calibration. Its first cut held the gates behind an lvt switch
+  that also toggled in every auto-zero, on 0.5 pF: 44 uV of difference in a window at ff_hot and a
+  kick at every release, which spoiled 8 seeds at ss_hot and ff_hot. Behind an hvt W 0.42 / L 0.5
+  switch that only opens once, on 2 pF, the row holds at four corners (7.7 to 16.5 uV mean + 3
+  sigma). The aux pair's noise costs about 13 % on the comparator's density (16.8 against
+  14.9 nV/rtHz at tt), which moves the decision noise to 0.116, 0.085, 0.181, 0.200 and 0.083 of a
+  step.
+
+## 60. Two seeds at ss_cold still miss cmp_offset
+
+- Seen: ss_cold samples 21 and 26 at 39 and 43 uV (mean + 3 sigma 39.0 against 29; the other 28 seeds
+  at most 16 uV). Sample 26's integrator gain is 407 where its corner's others are 1500 to 2700, and
+  sample 21's second decision moves against its input.
+- Cause: not found in this step. At ss_cold the storage's slow reset is at its slowest (about
+  1.8 us with the high-corner resistor), and b1's difference still moves by 0.4 mV over a microsecond
+  after each release; smaller storage switches (W 0.42) did not change either seed.
+- Outcome: the third attempt after entries 55 and 59; cmp_offset stays in signoff/pending at
+  ss_cold with its best figure.

@@ -37,7 +37,7 @@ calibration runs these steps:
 
 | Step | Outputs | Cycles | Reason |
 |---|---|---|---|
-| acquisition | park = 1, cal_busy = 1, code = 0, cmp_az = 1 | NAZ = 384 | the comparator's offset storage converges from power-up; the park and the step to code 0 settle |
+| acquisition | park = 1, cal_busy = 1, code = 0, cmp_az = 1 | NAZ = 640 | the comparator resets its offset storage directly, then slowly, and its copiers take the integrator's offset current; the park and the step to code 0 settle |
 | integration | cmp_az = 0 | NI = 640 | the comparator averages Vout's noise; code and park stay put |
 | strobe | cmp_strobe = 1 | 1 | the latch decides on the rising edge |
 | decision | | ND = 2 | cmp passes its two-flop synchroniser, then it is read |
@@ -48,7 +48,7 @@ code, so bit 5 takes cmp and bit 4 is set. Bits 4 down to 0 then each get the au
 integration, strobe and decision. A bit is kept if cmp still shows the first sign, and cleared
 otherwise, and the next bit down is set in the same cycle. After bit 0, park and cal_busy drop and
 cal_done rises. A whole calibration is NAZ + NI + 1 + ND for the sign and NS + NI + 1 + ND for each
-of the five bits, 4337 cycles (34.7 µs).
+of the five bits, 4593 cycles (36.7 µs).
 
 As an example, take Vout = +1.9 LSB at code 0. The sign decision sees cmp = 1, so the trials are
 negative: -16, -8, -4 and -2 all leave Vout below zero and are dropped, -1 leaves +0.9 LSB and is
@@ -87,9 +87,10 @@ The four counts are localparams in `rtl/trim_ctrl.sv`, each a one-line change. T
 $clog2(longest count + 1) bits wide (10 bits for 640), so a longer NAZ or NI only widens it. The end of a count is registered, so a wider counter adds to the count's own path and not to
 the code logic's.
 
-NAZ and NI are provisional. They follow from the comparator's acquisition time and from its
-decision-noise estimate, which are not settled yet. NI = 640 (5.12 µs) is what the logic bench
-assumes for its decision noise of 0.1 LSB.
+NAZ = 640 (5.12 µs) follows from the comparator's offset storage (doc/blocks/cmp.md): it is reset
+directly for about 0.45 µs after cal_busy rises and then refined through a 1.2 µs time constant, so
+the direct sample's noise has almost four time constants to fade before the first decision. NI =
+640 (5.12 µs) comes from the decision noise below, where a longer window buys little.
 
 NS counts cycles and must cover four times the slowest corner's settling of a code step to a
 quarter LSB. The decision now comes at the end of the integration, so NS no longer carries the
@@ -119,8 +120,39 @@ So four times 35.0 ns is 140 ns, at least 18 cycles, and NS stays at 19 cycles (
 keeps 12 ns over that and is more than twice the comparator's 8 cycles. The acquisition covers the
 park and the step to code 0 as well, since NAZ is far longer than NS.
 
-The comparator must have an input offset under half an LSB wherever the chip calibrates (about
-36 µV at ff_hot and 100 C), which is why it is auto-zeroed before every decision.
+## Decision noise
+
+Every decision averages Vout over NI cycles and compares the average with the correction that the
+auto-zero stored. Its noise, referred to the comparator's input, has four parts: the macro's own
+output noise at rest averaged over the window, the comparator's own noise in the window and in the
+stored correction, the storage's kT/C, and the current copiers' sample. ngspice's devices are silent
+in transient, so this is an estimate from .noise. `make decision-noise` runs the macro's output at
+rest (`benches/blocks/rest_noise.sp`) and the comparator's input-referred density and stored samples
+(`benches/blocks/cmp_noise.sp`) at the five corners, and `benches/decision_noise.py` (with
+`diasquare/decision.py`) combines them, each as a unit-gain kernel on its density: a boxcar over the
+window, an exponential over the storage's 1.2 µs. Noise slower than a calibration (36.7 µs) is the
+same in the correction and in every decision, so the integrals start at 27 kHz. Above that the
+correction and the decision are taken as independent, which overstates the comparator's part.
+
+| corner | macro (µV) | comparator (µV) | storage kT/C (µV) | copiers (µV) | total (µV) | step (µV) | total / step |
+|---|---|---|---|---|---|---|---|
+NOISE_TABLE
+
+Run: `make decision-noise` at commit NOISE_COMMIT, schematic comparator, extracted core; the step is
+0.43 % FS of the corner's own FS at its own supply and temperature.
+
+The aim was a tenth of a step. It is met at tt and at the cold corners and missed at the hot ones,
+where the comparator's own noise in its stored correction leads. A longer window does not close it:
+NI = 960 gives 0.140 and 0.176 there, NI = 1280 gives 0.132 and 0.168 (first cut's storage). The
+levers are a quieter first stage (its input switches and pair are held to 10 fF of input
+capacitance), more gain before the storage, and a larger storage capacitor. The three attempts are
+in doc/failures.md (entries 56 to 58), and signoff/pending lists the aim.
+
+The residual after a calibration is at most the largest step at the corner's own conditions, plus
+the comparator's residual offset, plus three sigma of the decision noise. At ff_hot that is 0.477 +
+CMP_OFF_FF + NOISE3_FF % FS against the 0.75 % FS that selfcal_offset holds: the budget closes at
+tt and the cold corners and not at the hot ones, where a calibration ends within 0.75 % FS on the
+seeds that the closed loop runs, but not by construction.
 
 ## Testbench
 
@@ -135,8 +167,8 @@ case is a DAC transfer from the model's equation, Vout(code) = offset + D(code) 
 - an offset uniform over 1.3 times the trim range either way (one case in ten within 1.5 LSB of
   zero),
 - a comparator offset uniform within ±0.3 LSB, added to the table,
-- a corner drawn from the five, whose decision noise (`DECISION_NOISE_LSB` in the bench, 0.10 LSB
-  at every corner for now) sets the sigma of six Gaussian draws, one for each decision.
+- a corner drawn from the five, whose decision noise (`DECISION_NOISE_LSB` in the bench, the table
+  above in steps: 0.069 to 0.176) sets the sigma of six Gaussian draws, one for each decision.
 
 The expected code is what `diasquare.trim.search` picks on the same table without noise. The table
 is written in integer nV, so the bench and the search use exactly the same numbers.
@@ -164,8 +196,10 @@ the sign of its Vout. That holds for both signs. Zero enters through both signs,
 000000 are the same value: 0 and ±1 are separated by the trial at ±1, whether the sign decision
 went one way or the other. So the rule is:
 
-A result one code from the expected code is a noise move if the table Vout of whichever of the two
-codes has the larger magnitude lies within 4 sigma of that case's decision noise of zero.
+A result away from the expected code is a noise move if every code from the one to the other, but
+the one nearest zero, has a table Vout within 4 sigma of that case's decision noise of zero. For two
+adjacent codes that is the separating trial alone; where a step is smaller than 4 sigma, a flip can
+carry the result further, across codes that all lie inside the noise band.
 
 Case 91 of the committed seed shows it on bit 0. Its LSB is 84.8 µV and sigma 0.1 LSB. Vout is
 -17.0 LSB at code 0, so the trials are positive, and the noiseless search keeps 16 and then 17,
@@ -176,9 +210,8 @@ noiseless search ends at -1 (100001). A draw of -0.148 LSB at -1 drops the bit a
 which is zero. The separating trial is -1, within 0.4 LSB of zero, so this is a noise move too. Had
 Vout been -0.6 LSB at 17 in the first case, ending at 16 would have been a failure.
 
-A single flip can move the result by two codes where one DAC step is smaller than 4 sigma, because
-two adjacent codes then both lie inside the noise band. The bench counts that as a failure. At
-0.10 LSB of noise this is rare, and it becomes more likely if the decision noise is raised.
+With the hot corners' noise (0.155 and 0.176 of a step) a result two codes away does occur, and the
+rule accepts it only where both codes lie inside the band.
 
 ### Cases and figures
 
@@ -202,21 +235,19 @@ file is missing or short, and the harness checks that it compared exactly the 60
 |---|---|---|
 | failures | 0 | logic_bench, at most 0 |
 | cases | 600 | logic_cases, at least 500 |
-| noise_moves | 39 | |
+| noise_moves | 45 | |
 | reset_unknown | 0 | logic_reset, at most 0 |
-| reset_cycles | 3 439 326 | logic_reset_cycles, at least 50 |
-| calibration_cycles | 4337 | |
+| reset_cycles | 3 641 736 | logic_reset_cycles, at least 50 |
+| calibration_cycles | 4593 | |
 
-Run: `signoff sim signoff/diasquare.toml logic` at commit 65e6b3d (model), about 26 s. The
-production search given the same noise draws (`diasquare.trim.search` in Python, on that run's case
-file) also ends one code away in 39 cases.
+Run: `signoff sim signoff/diasquare.toml logic` at commit LOGIC_COMMIT (model), about 30 s.
 
 The logic fault `tests/faults/trim_ctrl_wait_short.patch` sets NS = 2, the wait that the 16-code
 step at ss_cold alone would suggest (15.8 ns) with no margin. It is short of both the DAC's 35.0 ns
-and the comparator's 8 cycles of az, and on the same cases it gives 577 failures, so the logic_bench
-row catches it. NS = 7 still fails 576 cases, and NS = 8 passes. The comparator's auto-zero, not the
-DAC's settling (5 cycles), now sets the least wait that the bench accepts, and the margin above it
-is the design's. These ran as the bench's own command on patched copies of commit 65e6b3d.
+and the comparator's 8 cycles of az, and on the same cases it gives 562 failures, so the logic_bench
+row catches it (the bench's own command on a patched copy of commit LOGIC_COMMIT). At commit 65e6b3d
+NS = 7 still failed 576 cases and NS = 8 passed: the comparator's auto-zero, not the DAC's settling
+(5 cycles), sets the least wait that the bench accepts, and the margin above it is the design's.
 
 ## Flow
 
