@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlist typ corners mc trim crossings test layout pex model logic flow signoff-runs schematic-run datasheet clean
+.PHONY: netlist typ corners mc trim crossings test layout pex model selfcal logic flow signoff-runs schematic-run datasheet clean
 netlist: $(NETLISTS) build/netlist/core.spice
 
 # xschem netlists each leaf headless as a subcircuit; a netlist that does not end in .ends is refused.
@@ -103,6 +103,15 @@ model: netlist layout
 	@test -n "$(TRIM)" || { echo "make model: name a trim run folder: make model TRIM=build/signoff/diasquare/spec/trim"; exit 1; }
 	$(call recorded,$(SIM) model --corner $(MODEL_CORNERS),$(MODEL_RUN))
 	$(PYTHON) benches/model_report.py $(TRIM)
+
+# The closed-loop self-calibration on 30 fixed seeds at tt and ff_hot, recorded with its commit, and
+# the calibration plot from tt's first sample. Each run is a transient of tens of simulated
+# microseconds (about 10 CPU minutes): hours on JOBS cores, not for CI.
+SELFCAL_RUN ?= build/signoff/diasquare.selfcal
+SELFCAL_CORNERS := tt,ff_hot
+selfcal: netlist layout
+	$(call recorded,$(SIM) selfcal --corner $(SELFCAL_CORNERS) --samples 30 -j $(JOBS) --out $(SELFCAL_RUN),$(SELFCAL_RUN))
+	$(PYTHON) datasheet/plot_selfcal.py --run $(SELFCAL_RUN) --out doc/plots/selfcal.png
 
 # ---- Datasheet ----------------------------------------------------------------------------------
 # The run folders it reads; point any of them elsewhere on the command line (make datasheet MODEL_RUN=...).
