@@ -1,9 +1,10 @@
 // Trim code of the multiplier's offset DAC, from the pins or from an on-chip calibration.
 // From reset the code follows pin_code, so production trim can step it from a tester or fuses.
-// A rising edge on cal_start parks the inputs and runs the production search with the clocked
-// comparator: the sign at code 0, then magnitude bits 4 to 0 from the top, each kept only while the
-// comparator still shows the first sign. The result holds until reset or the next cal_start, and a
-// cal_start during a calibration starts it again.
+// A rising edge on cal_start parks the inputs and runs the production search with the auto-zeroed
+// integrating comparator: the sign at code 0, then magnitude bits 4 to 0 from the top, each kept
+// only while the comparator still shows the first sign. Every decision gets a fresh auto-zero while
+// the DAC settles, a long integration and one strobe. The result holds until reset or the next
+// cal_start, and a cal_start during a calibration starts it again.
 module trim_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -18,24 +19,32 @@ module trim_ctrl (
   output logic       cal_done
 );
 
-  // Cycles from a code step to the strobe. The slowest settling of a code step to a quarter LSB
-  // is 35.0 ns, for 31 to 0 at ss_hot (extracted core, dac_settle with the bandgap DAC of b0e07ad).
-  // Four times that, plus one 8 ns cycle for the comparator's decision, is 148 ns, so 19 cycles.
+  // Auto-zero before the first decision, which also covers the park and the step to code 0. The
+  // comparator resets its offset storage directly for about 0.45 us after cal_busy rises and then
+  // through its slow reset (1.2 us at tt); 640 cycles (5.12 us) give the direct sample's noise almost
+  // four of those time constants to fade.
+  localparam int unsigned NAZ = 640;
+
+  // Auto-zero from every code step to the integration. Four times the slowest settling of a step
+  // to a quarter LSB (35.0 ns, 31 to 0 at ss_hot, extracted core) is 140 ns, and 19 cycles (152 ns)
+  // keep a cycle and a half over it. The comparator needs at least 8 cycles of az.
   localparam int unsigned NS = 19;
 
-  // auto-zero cycles, which also cover the park and the step to code 0
-  localparam int unsigned NAZ = NS;
+  // Integration window, az low up to the strobe. 640 cycles (5.12 us) bring the macro's own noise
+  // at rest under the comparator's, whose stored correction sets the rest of a decision's noise.
+  localparam int unsigned NI = 640;
 
   // The latch resolves within the strobe's own cycle, and cmp then takes two more cycles through
   // its synchroniser before it is read.
   localparam int unsigned ND = 2;
 
-  localparam int unsigned CountWidth = $clog2((NS > NAZ ? NS : NAZ) + 1);
+  localparam int unsigned Longest = (NAZ > NI) ? ((NAZ > NS) ? NAZ : NS) : ((NI > NS) ? NI : NS);
+  localparam int unsigned CountWidth = $clog2(Longest + 1);
 
   typedef enum logic [2:0] {
     StPin,
     StAutoZero,
-    StSettle,
+    StIntegrate,
     StStrobe,
     StDecide,
     StDone
@@ -92,6 +101,7 @@ module trim_ctrl (
   // sequencer
   state_e                state_q, state_d;
   logic [CountWidth-1:0] count_q, count_d;
+  logic                  expired_q;
   logic [2:0]            bit_q, bit_d;
   logic                  first_q, first_d;
   logic [5:0]            code_q, code_d;
@@ -121,17 +131,17 @@ module trim_ctrl (
       end
 
       StAutoZero: begin
-        if (count_q == '0) begin
-          state_d = StSettle;
-          count_d = CountWidth'(NS - 1);
+        if (expired_q) begin
+          state_d = StIntegrate;
+          count_d = CountWidth'(NI - 1);
         end else begin
           az_d    = 1'b1;
           count_d = count_q - 1'b1;
         end
       end
 
-      StSettle: begin
-        if (count_q == '0) begin
+      StIntegrate: begin
+        if (expired_q) begin
           state_d  = StStrobe;
           strobe_d = 1'b1;
         end else begin
@@ -145,14 +155,15 @@ module trim_ctrl (
       end
 
       StDecide: begin
-        if (count_q != '0) begin
+        if (!expired_q) begin
           count_d = count_q - 1'b1;
         end else if (bit_q == 3'd5) begin
           // cmp high means Vout > 0, which a negative code corrects
           first_d = cmp_high;
           code_d  = {cmp_high, 5'b10000};
           bit_d   = 3'd4;
-          state_d = StSettle;
+          az_d    = 1'b1;
+          state_d = StAutoZero;
           count_d = CountWidth'(NS - 1);
         end else begin
           if (cmp_high != first_q) begin
@@ -166,7 +177,8 @@ module trim_ctrl (
           end else begin
             code_d[bit_q - 1'b1] = 1'b1;
             bit_d   = bit_q - 1'b1;
-            state_d = StSettle;
+            az_d    = 1'b1;
+            state_d = StAutoZero;
             count_d = CountWidth'(NS - 1);
           end
         end
@@ -188,6 +200,16 @@ module trim_ctrl (
       strobe_d = 1'b0;
       busy_d   = 1'b1;
       done_d   = 1'b0;
+    end
+  end
+
+  // The end of a count is registered, because the zero test of a long count rides on the borrow
+  // chain of its decrement and would otherwise sit in front of the code logic.
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      expired_q <= 1'b1;
+    end else begin
+      expired_q <= (count_d == '0);
     end
   end
 
