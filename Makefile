@@ -106,7 +106,7 @@ model: netlist layout
 
 # The closed-loop self-calibration on 30 fixed seeds at tt and ff_hot, recorded with its commit, and
 # the calibration plot from tt's first sample. Each run is a transient of tens of simulated
-# microseconds (about 10 CPU minutes): hours on JOBS cores, not for CI.
+# microseconds (about 13 CPU minutes): hours on JOBS cores, not for CI.
 SELFCAL_RUN ?= build/signoff/diasquare.selfcal
 SELFCAL_CORNERS := tt,ff_hot
 selfcal: netlist layout

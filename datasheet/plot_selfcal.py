@@ -60,32 +60,36 @@ def window_means(time, vout, az, strobe):
 
 def run(args):
     folder = RunFolder(args.run, "selfcal run")
-    # the first mismatch sample, else the nominal run
-    found = {path.parent.name: path for path in folder.path.glob("spec/selfcal/tt*/selfcal.raw")}
-    samples = sorted((int(name.rpartition("_")[2]), path) for name, path in found.items() if name.startswith("tt_sample_"))
-    if samples:
-        raw = samples[0][1]
-    elif "tt" in found:
-        raw = found["tt"]
-    else:
+    # the tt run whose calibration moved the code furthest, so that every trial shows
+    runs = sorted(folder.path.glob("spec/selfcal/tt*/selfcal.raw"))
+    if not runs:
         raise MissingInput(f"selfcal run: no tt run with selfcal.raw under {folder.path / 'spec/selfcal'}")
-    trace = read_raw(raw)
-    missing = [name for name in TRACES if name not in trace]
-    if missing:
-        raise MissingInput(f"{raw} lacks {missing}")
+    traces = {}
+    for path in runs:
+        trace = read_raw(path)
+        missing = [name for name in TRACES if name not in trace]
+        if missing:
+            raise MissingInput(f"{path} lacks {missing}")
+        supply = max(trace["v(cmp_az)"].max(), trace["v(cmp_strobe)"].max())
+        traces[path] = (abs(int(code_of(trace, supply)[-1])), trace, supply)
+    raw = max(runs, key=lambda path: traces[path][0])
+    _, trace, supply = traces[raw]
     time = trace["time"] * 1e6
     vout = (trace["v(outp)"] - trace["v(outn)"]) * 1e3
-    supply = max(trace["v(cmp_az)"].max(), trace["v(cmp_strobe)"].max())
     middles, means = window_means(time, vout, trace["v(cmp_az)"], trace["v(cmp_strobe)"])
 
     fig, axes = plotting.figure(height=4.6, nrows=3, sharex=True, gridspec_kw={"height_ratios": [3, 2, 2]})
     axes[0].plot(time, vout, lw=0.3, color="0.7", label="Vout with the injected noise")
     axes[0].plot(middles, means, "o", ms=3, color="black", label="mean over each integration")
     axes[0].axhline(0, color="tab:red", lw=0.6)
+    # the comparator's switching spikes are left off the scale
+    low, high = np.percentile(vout, [0.5, 99.5])
+    axes[0].set_ylim(low - 0.2 * (high - low), high + 0.2 * (high - low))
     axes[0].set_ylabel("Vout (mV)")
     axes[0].legend(fontsize=6, loc="upper right")
     axes[1].step(time, code_of(trace, supply), where="post", lw=1, color="tab:blue")
     axes[1].set_ylabel("trim code")
+    axes[1].text(time[-1], code_of(trace, supply)[-1], f" {code_of(trace, supply)[-1]:+d}", fontsize=7, va="center")
     for offset, name, label in ((2.4, "v(cmp_az)", "az"), (1.2, "v(cmp_strobe)", "strobe"), (0, "v(cmp)", "dec")):
         axes[2].plot(time, offset + trace[name] / supply, lw=0.8, label=label)
         axes[2].text(time[0], offset + 0.5, label, fontsize=6, va="center")
@@ -94,8 +98,8 @@ def run(args):
     axes[0].set_title(f"Self-calibration at tt, {raw.parent.name}", fontsize=9)
     for ax in axes:
         ax.grid(alpha=0.3)
-    return plotting.save(fig, args.out, f"datasheet/plot_selfcal.py, {raw.relative_to(folder.path)} of {folder.path} "
-                                        f"at {folder.commit()}, extracted core")
+    return plotting.save(fig, args.out, f"datasheet/plot_selfcal.py, {folder.path.name}/{raw.parent.name} at "
+                                        f"{folder.commit()}, extracted core, other blocks schematic")
 
 
 if __name__ == "__main__":
