@@ -124,8 +124,8 @@ model: netlist layout
 	$(PYTHON) benches/model_report.py $(TRIM)
 
 # The closed-loop self-calibration on 30 fixed seeds at tt and ff_hot, recorded with its commit, and
-# the calibration plot from tt's first sample. Each run is a transient of tens of simulated
-# microseconds (about 13 CPU minutes): hours on JOBS cores, not for CI.
+# the calibration plot of the tt run whose code moved furthest. Each run is a transient of tens of
+# simulated microseconds (about 13 CPU minutes): hours on JOBS cores, not for CI.
 SELFCAL_RUN ?= build/signoff/diasquare.selfcal
 SELFCAL_CORNERS := tt,ff_hot
 selfcal: netlist layout
