@@ -28,9 +28,17 @@ MACRO = ROOT / "spice" / "diasquare.spice"
 RTL = ROOT / "rtl" / "trim_ctrl.sv"
 CELLS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# Decision noise at Vout (nV/rtHz, flat to 50 MHz) from the comparator's decision-noise estimate.
-# Provisional: the same figure at every corner until that estimate is made per corner.
-DECISION_NOISE_NV = {"tt": 35.0, "ss_cold": 35.0, "ss_hot": 35.0, "ff_hot": 35.0, "sf_cold": 35.0}
+# Decision noise at Vout (nV/rtHz, flat to 50 MHz): the flat density that the comparator's 5.12 us
+# window turns into the estimated decision noise (benches/decision_noise.py), sigma * sqrt(2 T). It
+# stands for the macro's noise and the comparator's own, stored correction included, which the
+# transient cannot make.
+DECISION_NOISE_NV = {"tt": 54.9, "ss_cold": 55.9, "ss_hot": 64.6, "ff_hot": 61.1, "sf_cold": 53.5}
+
+# signoff's rows take two samples or none, and a calibration costs about 13 CPU minutes. So CI runs
+# the nominal circuit with a fixed offset forced at the outputs, about one untrimmed sigma, in every
+# deck of the bench alike; with a mismatch sample (make selfcal) the offset is the sample's own.
+NOMINAL_OFFSET_MV = {"tt": 1.05, "ss_cold": -1.60, "ss_hot": 0.85, "ff_hot": 0.70, "sf_cold": -1.55}
+forced_current = 0.0
 
 # clock and sequence
 CLOCK = 8e-9
@@ -74,6 +82,7 @@ def deck(title, body, control):
         f".include {CELLS}",
         ".param xv=0 yv=0",
         f".include {HERE}/fixture.spice",
+        f"ioffset outn outp dc {forced_current:.6e}",
         body,
         ".control", control, ".endc", ".end", ""])
 
@@ -248,9 +257,13 @@ def residual(code):
 
 
 def main():
+    global forced_current
     density = DECISION_NOISE_NV[CORNER] * 1e-9
     cycles = build_logic()
     vout_zero, rout, flatness = output_resistance()
+    if not SEED:
+        forced_current = NOMINAL_OFFSET_MV[CORNER] * 1e-3 / rout
+        vout_zero, rout, flatness = output_resistance()
     check = noise_check(density, rout)
     for name, (low, high) in CHECK_LIMITS.items():
         if not low <= check[name] <= high:
@@ -271,6 +284,7 @@ def main():
 
     pct = 100 / fs
     print(f"noise_nv = {density * 1e9:.2f}")
+    print(f"forced_offset_mv = {forced_current * rout * 1e3:.4f}")
     print(f"rout_ohm = {rout:.2f}")
     print(f"rout_flatness = {flatness:.4f}")
     for name, value in check.items():

@@ -136,23 +136,60 @@ correction and the decision are taken as independent, which overstates the compa
 
 | corner | macro (µV) | comparator (µV) | storage kT/C (µV) | copiers (µV) | total (µV) | step (µV) | total / step |
 |---|---|---|---|---|---|---|---|
-NOISE_TABLE
+| tt | 7.61 | 14.92 | 3.72 | 0.35 | 17.16 | 147.4 | 0.116 |
+| ss_cold | 9.32 | 14.25 | 3.92 | 0.35 | 17.48 | 205.7 | 0.085 |
+| ss_hot | 8.30 | 17.31 | 6.24 | 0.54 | 20.19 | 111.6 | 0.181 |
+| ff_hot | 5.77 | 17.50 | 4.92 | 0.52 | 19.08 | 95.4 | 0.200 |
+| sf_cold | 8.95 | 13.67 | 3.51 | 0.31 | 16.71 | 201.0 | 0.083 |
 
-Run: `make decision-noise` at commit NOISE_COMMIT, schematic comparator, extracted core; the step is
-0.43 % FS of the corner's own FS at its own supply and temperature.
+Runs: the cmp_noise bench at commit 73ddca6 and rest_noise at 73ddca6's macro (the same macro), both by
+`signoff sim signoff/diasquare.toml rest_noise cmp_noise`, combined by `python3 benches/decision_noise.py`;
+schematic comparator, extracted core. The step is 0.43 % FS of the corner's own FS at its own supply
+and temperature.
 
-The aim was a tenth of a step. It is met at tt and at the cold corners and missed at the hot ones,
-where the comparator's own noise in its stored correction leads. A longer window does not close it:
-NI = 960 gives 0.140 and 0.176 there, NI = 1280 gives 0.132 and 0.168 (first cut's storage). The
-levers are a quieter first stage (its input switches and pair are held to 10 fF of input
-capacitance), more gain before the storage, and a larger storage capacitor. The three attempts are
-in doc/failures.md (entries 56 to 58), and signoff/pending lists the aim.
+The aim was a tenth of a step. It is met at the cold corners and missed at tt (0.116) and at the hot
+corners, where the comparator's own noise, in its stored correction above all, leads. A longer window
+does not close it: on the second cut's figures NI = 960 gave 0.140 and 0.176 at ss_hot and ff_hot,
+and NI = 1280 gave 0.132 and 0.168. The levers are a quieter first stage (its input switches and pair
+are held to 10 fF of input capacitance, and the coarse offset loop that keeps the second stage in
+range adds its own noise), more gain ahead of the storage, and a larger storage capacitor. The three
+attempts are in doc/failures.md (entries 56 to 58, and 59 for the coarse loop's cost), and
+signoff/pending lists the aim as decision_noise.
 
 The residual after a calibration is at most the largest step at the corner's own conditions, plus
-the comparator's residual offset, plus three sigma of the decision noise. At ff_hot that is 0.477 +
-CMP_OFF_FF + NOISE3_FF % FS against the 0.75 % FS that selfcal_offset holds: the budget closes at
-tt and the cold corners and not at the hot ones, where a calibration ends within 0.75 % FS on the
-seeds that the closed loop runs, but not by construction.
+the comparator's residual offset, plus three sigma of the decision noise:
+
+| corner | step (% FS) | offset (% FS) | 3 sigma (% FS) | sum (% FS) |
+|---|---|---|---|---|
+| tt | 0.477 | 0.022 | 0.150 | 0.65 |
+| ss_cold | 0.477 | 0.082 | 0.110 | 0.67 |
+| ss_hot | 0.477 | 0.057 | 0.234 | 0.77 |
+| ff_hot | 0.477 | 0.074 | 0.258 | 0.81 |
+| sf_cold | 0.477 | 0.020 | 0.107 | 0.60 |
+
+The offset is cmp_offset's mean + 3 sigma (doc/blocks/cmp.md) and the step the largest of the trim
+runs. The budget closes against selfcal_offset's 0.75 % FS at tt and the cold corners and not at the
+hot ones, where a calibration still ends within 0.75 % FS on most seeds, but not by construction.
+
+## CPU budget of the closed loop
+
+The closed-loop bench `selfcal` simulates one whole calibration: 4593 cycles (36.7 µs) plus a few
+cycles around it, on the whole macro with its comparator, the kit's buffers on every logic pin, the
+125 MHz clock with 200 ps edges and the noise record. The clock's edges set the time step (about 2500
+accepted points a simulated µs), and two runs at tt cost 20 and 23 CPU-seconds a simulated µs (737 s
+and 853 s for 36.9 µs, `signoff sim signoff/diasquare.toml selfcal --corner tt` at 73e7217, extracted
+core), so a calibration costs about 13 CPU-minutes, with its output-resistance, noise-check, residual
+and search runs adding under a minute.
+
+CI's other work was about 140 CPU-minutes before this step (1296 s on 8 cores, shared with another
+job), and the comparator's offset row adds 150 runs of about 11 s (28 CPU-minutes). Five corners of
+closed loop would add 65 CPU-minutes, about 29 minutes of CI on 8 cores with no slack for the
+schedule, and a run is 13 minutes long on one core by itself. Three corners (tt, ss_cold, ff_hot)
+add 40 CPU-minutes, about 26 minutes in all, so CI runs those three, once each. signoff's rows take
+two mismatch samples or none, so CI runs the nominal circuit with a fixed offset of about one
+untrimmed sigma forced at the outputs (1.05 mV at tt, -1.60 mV at ss_cold, 0.70 mV at ff_hot), which
+the production search in the same bench sees too. `make selfcal` runs 30 mismatch seeds at tt and
+ff_hot outside CI, about 13 CPU-hours.
 
 ## Testbench
 
@@ -235,17 +272,17 @@ file is missing or short, and the harness checks that it compared exactly the 60
 |---|---|---|
 | failures | 0 | logic_bench, at most 0 |
 | cases | 600 | logic_cases, at least 500 |
-| noise_moves | 45 | |
+| noise_moves | 52 | |
 | reset_unknown | 0 | logic_reset, at most 0 |
 | reset_cycles | 3 641 736 | logic_reset_cycles, at least 50 |
 | calibration_cycles | 4593 | |
 
-Run: `signoff sim signoff/diasquare.toml logic` at commit LOGIC_COMMIT (model), about 30 s.
+Run: `signoff sim signoff/diasquare.toml logic` at commit 73ddca6 (model), about 30 s.
 
 The logic fault `tests/faults/trim_ctrl_wait_short.patch` sets NS = 2, the wait that the 16-code
 step at ss_cold alone would suggest (15.8 ns) with no margin. It is short of both the DAC's 35.0 ns
 and the comparator's 8 cycles of az, and on the same cases it gives 562 failures, so the logic_bench
-row catches it (the bench's own command on a patched copy of commit LOGIC_COMMIT). At commit 65e6b3d
+row catches it (the bench's own command on a patched copy of commit 197df30). At commit 65e6b3d
 NS = 7 still failed 576 cases and NS = 8 passed: the comparator's auto-zero, not the DAC's settling
 (5 cycles), sets the least wait that the bench accepts, and the margin above it is the design's.
 

@@ -41,3 +41,39 @@ latch's own offset is divided by the integrator's gain at the strobe, 900 to 170
 | code steady before az falls | 35.0 ns | the DAC's slowest step settles to a quarter LSB |
 | integration (az low to strobe) | NI = 640 cycles | the decision noise below is computed for 5.12 µs |
 | strobe | one cycle | dec is valid within 4 ns, then held |
+
+## Figures
+
+Block benches in `benches/blocks/`, run with `signoff sim signoff/diasquare.toml cmp_offset cmp_decide
+cmp_cap cmp_idle cmp_noise -j 6` on the comparator of commit 73ddca6 (schematic; 30 seeds a corner for
+cmp_offset, none for the others). Each input is driven through 2 kΩ and 240 fF, as outp and outn are
+by the load and the output's capacitance, at VDD − 0.2 V.
+
+| Figure (row) | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| residual offset, mean + 3σ of 30 seeds (cmp_offset) | ≤ 29 µV | 7.7 | 39.0 | 14.8 | 16.5 | 9.1 |
+| wrong decisions at ±22 µV (cmp_decides) | 0 | 0 | 0 | 0 | 0 | 0 |
+| dec valid after the strobe (cmp_speed) | ≤ 4 ns | 0.96 | 1.89 | 1.56 | 0.72 | 1.71 |
+| error of the decision in progress (cmp_progress) | ≤ 29 µV | 6.1 | 8.1 | 9.5 | 9.3 | 7.0 |
+| supply current off (cmp_idle) | ≤ 100 nA | 0.18 | 0.14 | 0.76 | 3.86 | 0.14 |
+| input capacitance, largest state (cmp_input_cap) | ≤ 10 fF | 9.60 | 9.66 | 9.88 | 9.57 | 9.74 |
+| kick on the inputs during a decision (printed) | | 121 | 74 | 100 | 166 | 65 |
+| integrator gain at the strobe (cmp_decide) | | 1541 | 1091 | 792 | 1209 | 1272 |
+| input-referred density at 1 MHz, deciding (nV/√Hz) | | 16.8 | 17.3 | 22.3 | 18.1 | 17.0 |
+
+The 29 µV is 0.13 % FS of ff_hot's full scale, the smallest, applied at every corner. The offset
+counts the release's injection, the hold over trim_ctrl's integration window and the latch's own
+offset, which the bench finds by walking the integrator through the latch's threshold. At ss_cold two
+of the 30 seeds read 39 and 43 µV, and the row is listed in signoff/pending (failure 60). The kick is
+what Vout sees between the strobe and dec (65 to 166 µV, about a step, for a nanosecond), long
+before the next decision. The latch's own disturbance of the integrator during its decision, referred
+to the input through the integrator's gain, stays under 10 µV.
+
+The decision noise that these make with the macro's own output noise is in doc/logic.md.
+
+## Fault
+
+`tests/faults/cmp_reset_wrong_phase.patch` swaps rst and rstb on the integrator's reset gate, so it
+is open in the auto-zero and shorts the integrator while it integrates. The gain at the strobe falls
+to about 2 and cmp_progress reads millivolts (4.9 mV at tt, 29.4 mV at ff_hot, on the second cut),
+so the row catches it.
