@@ -260,7 +260,9 @@ check is missing), low (a stretch row or cost only).
        ``benches/decision_noise.py``); the logic bench with that noise; the closed-loop bench
        ``selfcal`` (rows selfcal_offset and selfcal_code) with noise injected at that density
      - built as an integrating comparator: one strobe a bit after 5.12 us of integration, which
-       averages the output's noise at rest (21 to 34 nV/rtHz) with no 1-bit loss. DECISION_NOISE_ROW
+       averages the output's noise at rest (21 to 34 nV/rtHz) with no 1-bit loss. The estimate (``make decision-noise``
+       at 73ddca6) is 0.116 of a step at tt, 0.085 at ss_cold, 0.181 at ss_hot, 0.200 at ff_hot and
+       0.083 at sf_cold: the aim of a tenth is met at the cold corners only.
        The residual budget (step + comparator offset + 3 sigma) closes at tt and the cold corners
        and not at the hot ones (doc/logic.md, Decision noise; failures 56 to 58; listed as
        decision_noise in signoff/pending)
@@ -292,7 +294,8 @@ check is missing), low (a stretch row or cost only).
        the strobe: with an integrating comparator the hold is the integration window, not a few
        cycles. The correction is held on 2.6 pF in series with the signal (q floats, so leakage
        enters through the gain to q, 10 to 15) and in current copiers whose gates' leakage enters
-       through gm_copier/gm_pair and that gain. cmp_offset: CMP_OFFSET_ROW
+       through gm_copier/gm_pair and that gain. cmp_offset: mean + 3 sigma of 30 seeds 7.7 (tt), 39.0 (ss_cold,
+       two seeds, pending), 14.8 (ss_hot), 16.5 (ff_hot) and 9.1 uV (sf_cold) against 29, at 73ddca6
    * - R30
      - Bandwidth bought with pin capacitance, and every redraw of the netlist, can flip the
        feedthrough row: CI read 3.17 % FS and another 30-seed draw 3.79 against 4, and 20 % less
@@ -316,7 +319,9 @@ check is missing), low (a stretch row or cost only).
        kickback on Vout is printed, not bounded
      - the comparator's block bench ``cmp_decide`` (rows cmp_decides, cmp_speed, cmp_progress) and
        ``cmp_offset`` (release injection included)
-     - CMP_DECIDE_ROW
+     - at 73ddca6 (schematic comparator): no wrong decision at +/-22 uV at any corner, dec valid 0.72 to
+       1.89 ns after the strobe, error of the decision in progress 6.1 to 9.5 uV against 29; the kick
+       on Vout, printed, is 65 to 166 uV for about a nanosecond
    * - R32
      - The start-up row cannot see the trim DAC's bandgap: the bench runs at code 0, where every
        bit dumps its current to VDD
@@ -353,14 +358,19 @@ check is missing), low (a stretch row or cost only).
        before the bench demands; the noise statistics are the logic bench's at the real integration;
        ``make selfcal`` runs 30 seeds at tt and ff_hot outside CI
      - the CPU budget in doc/logic.md; the selfcal rows in CI; ``make selfcal``
-     - SELFCAL_ROW
+     - the budget (13 CPU-minutes a calibration) put tt, ss_cold and ff_hot in CI, once each, on the
+       nominal circuit with an offset forced at the outputs. ss_cold at 41fd8e0: code 7, the search's 7,
+       residual 0.33 % FS, 36.76 us, 845 CPU-s; tt at 73e7217 (two seeds, second cut): codes within
+       one of the search's. ``make selfcal`` has not been run on this comparator (pending)
    * - R37
      - The self-calibration's residual budget sums past 0.75 % FS with a comparator at 0.25 % FS
      - medium
      - the comparator's residual offset held at 0.13 % FS (29 uV at ff_hot) over 30 seeds, release
        injection and latch included
      - cmp_offset (30 seeds at every corner, 29 uV at every corner) and selfcal_offset
-     - CMP_BUDGET_ROW
+     - cmp_offset holds 29 uV at four corners (7.7 to 16.5 uV) and misses at ss_cold (39.0,
+       pending). With the decision noise the residual budget is 0.60 to 0.67 % FS at tt and the cold
+       corners and 0.77 and 0.81 at ss_hot and ff_hot (doc/logic.md, Decision noise)
    * - R38
      - The largest trim step reaches 0.488 % FS of 0.5 on another draw of 30 seeds
      - medium
