@@ -38,9 +38,12 @@ Limits are the specification's. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 
 source on every input pin and 200 fF on each output. Trimmed figures are trimmed at 27 C and 1.8 V
 on each corner's process and each of 30 fixed mismatch seeds.
 
-The "extracted core" column is the CI run on a clean clone with an empty HOME at commit 8c9e90a
-(`.ci/run`, 1742 s on 8 cores shared with a 100-seed trim run: SIGNOFF PASS for both configurations).
-There the core is its extracted layout and the other blocks are schematics. The "schematic" column
+The "extracted core" column is the CI run on a clean clone with an empty HOME at commit 2e57751
+(`.ci/run`, 3192 s on 8 cores), the first with the self-calibration comparator in the macro. There
+the core is its extracted layout and the other blocks, the comparator too, are schematics. That run
+gave SIGNOFF OPEN for diasquare (the comparator's offset at ss_cold, listed in signoff/pending) and
+SIGNOFF FAIL for core, whose bench configuration had not yet included the comparator's netlist
+(fixed at fa4846e; doc/failures.md). The "schematic" column
 is `signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability --schematic` at
 commit ae4a317, the same circuit. The trim bench was not rerun on the schematic in this step, so the
 trimmed rows have no schematic figure here. The "model" column is the model bench at tt (`make
@@ -57,15 +60,15 @@ extracted figure's distance from its limit.
 | untrimmed offset over trim range (trim_range) | ≤ 1 | no figure | not rerun | 0.67 | 0.33 | worst on ss | yes |
 | feedthrough after trim, mean + 3σ (feedthrough) | ≤ 4 % FS | 0.00 at tt, no mismatch | not rerun | 3.14 | 0.86 | tt, 30 seeds | yes |
 | nonlinearity, 9 × 9 grid (nonlinearity) | ≤ 3 % FS | 1.75 at tt | 1.26 to 2.21 | 1.25 to 2.19 | 0.81 | worst at ff_hot | yes |
-| product bandwidth (bandwidth, core_bandwidth) | ≥ 100 MHz | 119.0 at tt, x driven | 124.2 to 142.8 | 115.0 to 131.4 | 15.0 | least at ss_hot | yes |
+| product bandwidth (bandwidth) | ≥ 100 MHz | 119.0 at tt, x driven | 124.2 to 142.8 (at ae4a317, 40 fF of wire) | 116.0 to 132.2 | 16.0 | least at ss_hot | yes |
 | power (power) | ≤ 1.6 mW | no figure | 1.530 | 1.533 | 0.067 | tt | yes |
 | model against transistors (model_error) | ≤ 1 % FS | 0.28 | not run | 0.28 (model against the extracted core) | 0.72 | tt | yes |
 | input-referred noise at 10 MHz (noise, stretch) | ≤ 40 nV/√Hz | 89.7 at tt | 65.7 to 128.3 | 64.1 to 125.8 | −85.8 | worst at ss_hot | no |
 | untrimmed offset σ (untrimmed_sigma, stretch) | ≤ 2 % FS | no figure | not rerun | 2.82 to 3.43 | −1.43 | worst on ss | no |
 
-The project's own rows of this step hold in the same CI run. With 40 fF of wire on each output
-(the self-calibration comparator's input and the top level's wiring, budgeted ahead of them) the
-bandwidth is 115.0 MHz at ss_hot against the 110 MHz of bandwidth_margin. The trim range covers
+The project's own rows hold in the same CI run. With the comparator's input (at most 9.9 fF a
+side, row cmp_input_cap) and 30 fF of wire on each output the bandwidth is 116.0 MHz at ss_hot
+against the 110 MHz of bandwidth_margin. The trim range covers
 4.31 untrimmed σ at tt, 4.76 at ff_hot and 4.10 at sf_cold (trim_coverage: σ of the signed offset
 over the range 0.235, 0.213 and 0.248 against 0.25). On ss it covers 3.92 σ (0.258), which
 trim_coverage_ss prints and signoff/pending lists: four σ there needs a mean step of 0.443 % FS,
@@ -78,16 +81,17 @@ The trim logic's rows are met in the same CI run:
 | failed checks of the self-checking bench (logic_bench) | 0 | 0 |
 | cases compared with the production trim search (logic_cases) | ≥ 500 | 600 |
 | unknown outputs in the reset test (logic_reset) | 0 | 0 |
-| cycles the reset test sampled (logic_reset_cycles) | ≥ 50 | 3 439 326 |
+| cycles the reset test sampled (logic_reset_cycles) | ≥ 50 | 3 641 736 |
 | routing DRC, antenna and unrouted nets (flow_violations) | 0 | 0 |
-| worst setup slack, slow and fast corners (flow_setup_slack) | ≥ 0 ns | 0.828 ns |
-| worst hold slack (flow_hold_slack) | ≥ 0 ns | 0.149 ns |
+| worst setup slack, slow and fast corners (flow_setup_slack) | ≥ 0 ns | 1.333 ns |
+| worst hold slack (flow_hold_slack) | ≥ 0 ns | 0.153 ns |
 | clock period (flow_clock) | ≤ 8 ns | 8 ns |
 | derate at both corners (flow_derate) | ≥ 5 % | 5 % |
 
-The flow placed 241 cells in 2392 µm² of sky130hd. Every planted bug is caught in that run: the
-circuit's `load_r2_narrow` moves the model's offset c to 22.4 mV (row model_offset) and the logic's
-`trim_ctrl_wait_short` gives 586 failures (row logic_bench).
+The flow placed 299 cells in 2944 µm² of sky130hd. Every planted bug is caught in that run: the
+circuit's `load_r2_narrow` moves the model's offset c to 22.4 mV (row model_offset), the logic's
+`trim_ctrl_wait_short` gives 557 failures (row logic_bench) and the comparator's
+`cmp_reset_wrong_phase` leaves 120 µV to 19.3 mV on the decision in progress (row cmp_progress).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its model, schematic and
 extracted figures, margin, worst corner and run, with the main curves, the bandwidth against the
@@ -144,6 +148,24 @@ noise is an estimate from .noise (`make decision-noise`): 0.083 to 0.116 of a tr
 the cold corners, 0.181 and 0.200 at ss_hot and ff_hot, against an aim of 0.1
 ([doc/logic.md](doc/logic.md), Decision noise). The closed loop runs in ngspice with trim_ctrl in
 Icarus (bench `selfcal`, `make selfcal`).
+
+The comparator's rows and the closed loop in the CI run at 2e57751 (schematic comparator, extracted
+core; the closed loop on the nominal circuit with an offset of about one untrimmed σ forced at the
+outputs and the decision noise injected):
+
+| figure (row) | limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | met |
+|---|---|---|---|---|---|---|---|
+| residual input offset, mean + 3σ of 30 seeds (cmp_offset) | ≤ 29 µV | 7.7 | 39.0 | 14.8 | 16.5 | 9.1 | no at ss_cold (signoff/pending) |
+| wrong decisions on ±22 µV (cmp_decides) | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| dec valid after the strobe (cmp_speed) | ≤ 4 ns | 0.96 | 1.89 | 1.56 | 0.72 | 1.71 | yes |
+| decision in progress (cmp_progress) | ≤ 29 µV | 6.1 | 8.1 | 9.5 | 9.3 | 7.0 | yes |
+| supply current off (cmp_idle) | ≤ 100 nA | 0.18 | 0.14 | 0.76 | 3.86 | 0.14 | yes |
+| input capacitance a side (cmp_input_cap) | ≤ 10 fF | 9.60 | 9.66 | 9.88 | 9.57 | 9.74 | yes |
+| residual Vout after self-calibration (selfcal_offset) | ≤ 0.75 % FS | 0.019 | 0.333 | not run | 0.070 | not run | yes |
+| code against the production search's (selfcal_code) | ≤ 1 | 0 | 0 | not run | 0 | not run | yes |
+
+Each closed-loop run is 36.9 µs of transient, about 700 CPU seconds. The residual over 30 seeds
+(`make selfcal`) has not been run on this comparator (signoff/pending, selfcal_population).
 
 ## Signal interface
 

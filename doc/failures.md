@@ -644,3 +644,12 @@ named beside them.
   after each release; smaller storage switches (W 0.42) did not change either seed.
 - Outcome: the third attempt after entries 55 and 59; cmp_offset stays in signoff/pending at
   ss_cold with its best figure.
+
+## 61. The core's bandwidth bench lost its comparator
+
+- Seen: CI at 2e57751: signoff/core.toml's core_bandwidth gave no value at any corner, ngspice
+  stopping on "unknown subckt: xdut.xcmp".
+- Cause: the macro deck now instantiates cmp, and core's sign-off configuration includes the
+  schematic netlists of the blocks it keeps schematic one by one; cmp was missing from that list.
+  The block and macro benches include through diasquare.toml's library, so they ran.
+- Fix: build/netlist/cmp.spice added to core's include list (fa4846e).
