@@ -128,7 +128,7 @@ model: netlist layout
 # simulated microseconds (about 13 CPU minutes): hours on JOBS cores, not for CI.
 SELFCAL_RUN ?= build/signoff/diasquare.selfcal
 SELFCAL_CORNERS := tt,ff_hot
-selfcal: netlist layout
+selfcal: netlist layout | venv
 	$(call recorded,$(SIM) selfcal --corner $(SELFCAL_CORNERS) --samples 30 -j $(JOBS) --out $(SELFCAL_RUN),$(SELFCAL_RUN))
 	$(PYTHON) datasheet/plot_selfcal.py --run $(SELFCAL_RUN) --out doc/plots/selfcal.png
 
