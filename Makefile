@@ -128,8 +128,9 @@ model: netlist layout
 # simulated microseconds (about 13 CPU minutes): hours on JOBS cores, not for CI.
 SELFCAL_RUN ?= build/signoff/diasquare.selfcal
 SELFCAL_CORNERS := tt,ff_hot
+SELFCAL_SAMPLES := 30
 selfcal: netlist layout | venv
-	$(call recorded,$(SIM) selfcal --corner $(SELFCAL_CORNERS) --samples 30 -j $(JOBS) --out $(SELFCAL_RUN),$(SELFCAL_RUN))
+	$(call recorded,$(SIM) selfcal --corner $(SELFCAL_CORNERS) --samples $(SELFCAL_SAMPLES) -j $(JOBS) --out $(SELFCAL_RUN),$(SELFCAL_RUN))
 	$(PYTHON) datasheet/plot_selfcal.py --run $(SELFCAL_RUN) --out doc/plots/selfcal.png
 
 # ---- Datasheet ----------------------------------------------------------------------------------
@@ -177,7 +178,8 @@ datasheet: netlist layout
 	$(PYTHON) datasheet/plot_bandwidth_sweep.py --run $(SWEEP_RUN) --out doc/plots/bandwidth_sweep.png
 	$(PYTHON) datasheet/make_datasheet.py --signoff $(SIGNOFF_RUN) --core $(CORE_RUN) \
 	  --schematic $(SCHEMATIC_RUN) --schematic-benches "$(SCHEMATIC_BENCHES)" --model $(MODEL_RUN) \
-	  --model-bias $(MODEL_BIAS) --curves $(CURVES_RUN) --sweep $(SWEEP_RUN)
+	  --model-bias $(MODEL_BIAS) --curves $(CURVES_RUN) --sweep $(SWEEP_RUN) \
+	  --selfcal $(SELFCAL_RUN) --selfcal-samples $(SELFCAL_SAMPLES)
 
 clean:
 	rm -rf build

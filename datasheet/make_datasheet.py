@@ -18,7 +18,18 @@ import trim_runs  # noqa: E402
 from runs import CORNERS, MissingInput, RunFolder, pending_reason, read_pending, read_rows, read_values  # noqa: E402
 
 PLOTS = ["transfer", "nonlinearity", "ac_response", "noise_density", "trim_offset", "dac_transfer",
-         "bandwidth_sweep", "model_vs_transistors", "core_layout"]
+         "bandwidth_sweep", "model_vs_transistors", "selfcal", "core_layout"]
+
+# The comparator's rows in the self-calibration section: row, what it gives, digits
+COMPARATOR_ROWS = [
+    ("cmp_offset", "residual input offset after auto-zero, mean + 3σ of 30 samples (µV)", 1),
+    ("cmp_progress", "input-referred error of the decision in progress, quarter-step input (µV)", 1),
+    ("cmp_speed", "dec valid after the strobe, quarter-step input (ns)", 2),
+    ("cmp_decides", "wrong decisions on ± a quarter step", 0),
+    ("cmp_idle", "supply current with en low (nA)", 2),
+    ("cmp_input_cap", "input capacitance a side, on or off (fF)", 2),
+]
+SELFCAL_NAMES = ["offset_pct", "search_offset_pct", "code_diff", "cal_time_us", "offset_before_pct"]
 
 # Model figures a row can be set against; the note says where the figure is not the row's own.
 MODEL_FIGURES = {
@@ -82,6 +93,8 @@ class Runs:
         self.model = RunFolder(args.model, "model bench run")
         self.curves = RunFolder(args.curves, "curves run")
         self.sweep = RunFolder(args.sweep, "bandwidth sweep run")
+        self.selfcal = RunFolder(args.selfcal, "self-calibration run (make selfcal)")
+        self.selfcal_samples = int(args.selfcal_samples)
         self.bias_file = Path(args.model_bias)
         self.schematic_benches = args.schematic_benches.split()
         self.commits = {folder.label: folder.commit() for folder in self.all()}
@@ -98,7 +111,7 @@ class Runs:
                     raise MissingInput(f"{folder.label}: the {bench} bench simulated the core schematic, not extracted")
 
     def all(self):
-        return [self.macro, self.core, self.schematic, self.model, self.curves, self.sweep]
+        return [self.macro, self.core, self.schematic, self.model, self.curves, self.sweep, self.selfcal]
 
     def read_model(self):
         logs = sorted(self.model.path.glob("spec/model/tt*/command.log"))
@@ -335,6 +348,57 @@ class Sheet:
             lines.append([corner, len(items), f"{statistics.fmean(values):+.3f}", spread, f"{worst[1]:+.3f} (sample {worst[0]})"])
         return table(["corner", "samples", "mean (% FS)", "σ (% FS)", "worst (% FS)"], lines), symbols, trim_run
 
+    # ---- self-calibration
+    def comparator(self):
+        """The comparator's rows at each corner, from the macro's sign-off run."""
+        rows = {r.name: r for r, _ in self.own_rows}
+        lines = []
+        for name, words, digits in COMPARATOR_ROWS:
+            row = rows[name]
+            cells = [f"{words} (`{name}`, {row.limit_text()})"]
+            for corner in CORNERS:
+                found = [v for v in self.runs.values["macro"].get(name, []) if v.corner == corner]
+                if corner not in row.corners:
+                    cells.append("not run")
+                    continue
+                if not found:
+                    raise MissingInput(f"{self.runs.macro.label}: row {name} has no value at {corner}")
+                worst = min(found, key=lambda v: row.margin(v.value))
+                cells.append(number(worst.value, digits) + ("" if row.margin(worst.value) >= 0 else " (missed)"))
+            lines.append(cells)
+        return table(["comparator, schematic"] + CORNERS, lines)
+
+    def selfcal_population(self):
+        """The closed loop over the mismatch samples of make selfcal, against the production trim's
+        search on the same samples (both printed by the selfcal bench)."""
+        folder = self.runs.selfcal
+        self.core_is(folder, "selfcal", "extracted")
+        found = {}
+        for path in folder.points("selfcal", "*_sample_*"):
+            corner, _, sample = path.name.rpartition("_sample_")
+            if corner not in CORNERS or not sample.isdigit():
+                raise MissingInput(f"{folder.label}: {path} is no sample folder of a known corner")
+            found.setdefault(corner, []).append(read_values(path / "command.log", SELFCAL_NAMES, folder.label))
+        lines = []
+        for corner in [c for c in CORNERS if c in found]:
+            items = found[corner]
+            if len(items) != self.runs.selfcal_samples:
+                raise MissingInput(f"{folder.label}: {len(items)} samples at {corner}, not {self.runs.selfcal_samples}")
+
+            def spread(key):
+                values = [g[key] for g in items]
+                return f"{statistics.fmean(values):.3f} / {statistics.stdev(values):.3f} / {max(values):.3f}"
+            diffs = [round(g["code_diff"]) for g in items]
+            times = [g["cal_time_us"] for g in items]
+            lines.append([corner, len(items), spread("offset_before_pct"), spread("offset_pct"), spread("search_offset_pct"),
+                          f"{diffs.count(0)} / {diffs.count(1)} / {sum(d > 1 for d in diffs)}",
+                          f"{min(times):.2f} to {max(times):.2f}"])
+        if not lines:
+            raise MissingInput(f"{folder.label}: no sample of selfcal")
+        return table(["corner", "samples", "untrimmed |Vout| (% FS)", "after self-calibration (% FS)",
+                      "after the production search (% FS)", "code equal / one apart / further",
+                      "calibration time (µs)"], lines)
+
     def runs_table(self):
         r = self.runs
         lines = [
@@ -350,6 +414,9 @@ class Sheet:
              "core extracted"],
             ["sweep", f"`{r.sweep.path}`", r.commits[r.sweep.label],
              "`signoff sim signoff/diasquare.toml ac ac_curves --corner ss_hot --at cload=… --at rsrc=…`", "core extracted"],
+            ["selfcal", f"`{r.selfcal.path}`", r.commits[r.selfcal.label],
+             f"`make selfcal` (`signoff sim signoff/diasquare.toml selfcal --samples {r.selfcal_samples}`)",
+             "core extracted, other blocks schematic"],
         ]
         return table(["Run", "Folder", "Commit", "Command", "Netlists"], lines)
 
@@ -375,6 +442,8 @@ def write(args):
     coverage = sheet.coverage()
     sweep_table, grid = sheet.bandwidth_sweep()
     bias_table, symbols, trim_run = sheet.correlator_bias()
+    comparator = sheet.comparator()
+    selfcal = sheet.selfcal_population()
     model = runs.model_figures
     dc_tt = runs.macro.log("dc", "tt", ["fs_mv", "gain"])
     ac_tt = runs.macro.log("ac", "tt", ["ab_pole_mhz", "peak_db", "bw_mhz"])
@@ -382,7 +451,8 @@ def write(args):
     locked = grid[(200.0, 500.0)]
 
     text = TEMPLATE.format(
-        runs=sheet.runs_table(), spec=spec, pending=pending or "None.", logic=logic, own=own,
+        runs=sheet.runs_table(), comparator=comparator, selfcal=selfcal,
+        selfcal_samples=runs.selfcal_samples, spec=spec, pending=pending or "None.", logic=logic, own=own,
         figures=figures, capacitance=capacitance, power=power, coverage=coverage, sweep=sweep_table,
         locked=f"{locked:.1f}", heavy_load=f"{grid[(300.0, 500.0)]:.1f}", heavy_source=f"{grid[(200.0, 1000.0)]:.1f}",
         light=f"{grid[(200.0, 250.0)]:.1f}", bias=bias_table, symbols=f"{symbols:,}".replace(",", " "), trim_run=f"`{trim_run}`",
@@ -532,6 +602,33 @@ passives, and every sample is trimmed at 27 C and 1.8 V, so their trim figures a
 
 {coverage}
 
+## Self-calibration
+
+The macro's second mode sets the trim on chip at start-up. With cal_en high, trim_ctrl raises
+park, which asks the PHY to hold x and y at common mode, and runs the production trim's search (the
+sign read, then five bits) against the macro's own comparator, which reads the sign of Vout. Before
+each of its six decisions the comparator auto-zeroes (640 clock cycles before the first, 19 before
+each of the others, while the DAC settles) and then integrates Vout for 640 cycles, because the
+macro's own output noise at rest is comparable to a trim step: 4593 cycles of 125 MHz in all. In
+operation cal_en, cmp_az and cmp_strobe are low: the comparator is off, and every row above is
+judged in that state.
+
+{comparator}
+
+The closed loop is one transient: the macro and the comparator in transistors in ngspice, trim_ctrl
+compiled by Icarus and run inside it (d_cosim) through the kit's standard cells, a 125 MHz clock, and
+seeded noise on Vout sized from the decision-noise estimate. The same bench then runs the production
+search on the same sample. The table gives mean / σ / worst over {selfcal_samples} mismatch samples a
+corner from `make selfcal`; the rows `selfcal_offset` and `selfcal_code` above are the sign-off run's
+nominal circuit with an offset of about one untrimmed σ forced at the outputs.
+
+{selfcal}
+
+![one self-calibration at tt](plots/selfcal.png)
+
+The plot is the tt sample of the run whose code moved furthest: Vout, the trim code, az, strobe and
+dec through one calibration.
+
 ## Model
 
 The model is the macro in the equations of its quarter-square form. It expands to
@@ -577,6 +674,8 @@ def main():
     parser.add_argument("--model-bias", required=True)
     parser.add_argument("--curves", required=True)
     parser.add_argument("--sweep", required=True)
+    parser.add_argument("--selfcal", required=True)
+    parser.add_argument("--selfcal-samples", required=True)
     parser.add_argument("--out", default=str(ROOT / "doc/datasheet.md"))
     args = parser.parse_args()
     try:

@@ -172,3 +172,34 @@ def test_sweep_missing_point_is_named(tmp_path):
 def test_sweep_that_did_not_move_rsrc_stops(tmp_path):
     with pytest.raises(MissingInput, match="no ac_curves run shows the load and source of 200 fF and 250 Ohm"):
         sweep.read(sweep_folder(tmp_path, ran_rsrc=500.0))
+
+
+def selfcal_sheet(tmp_path, counts):
+    folder = run_folder(tmp_path, [], name="selfcal")
+    for corner, count in counts.items():
+        for k in range(1, count + 1):
+            point = folder.path / f"spec/selfcal/{corner}_sample_{k}"
+            cells(point)
+            (point / "command.log").write_text(
+                f"offset_before_pct = {k:.1f}\noffset_pct = 0.{k}\nsearch_offset_pct = 0.2\n"
+                f"code_diff = {k % 2}\ncal_time_us = 36.74\n")
+
+    class Runs:
+        selfcal = folder
+        selfcal_samples = 3
+    sheet = make_datasheet.Sheet.__new__(make_datasheet.Sheet)
+    sheet.runs = Runs
+    sheet.netlists = {}
+    return sheet
+
+
+def test_selfcal_population_reads_every_sample(tmp_path):
+    text = selfcal_sheet(tmp_path, {"tt": 3, "ff_hot": 3}).selfcal_population()
+    lines = [line for line in text.splitlines() if line.startswith("| tt") or line.startswith("| ff_hot")]
+    assert len(lines) == 2
+    assert "0.200 / 0.100 / 0.300" in lines[0] and "| 1 / 2 / 0 |" in lines[0]
+
+
+def test_selfcal_population_short_of_samples_stops(tmp_path):
+    with pytest.raises(MissingInput, match="2 samples at ff_hot, not 3"):
+        selfcal_sheet(tmp_path, {"tt": 3, "ff_hot": 2}).selfcal_population()
