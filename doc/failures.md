@@ -644,6 +644,14 @@ named beside them.
   after each release; smaller storage switches (W 0.42) did not change either seed.
 - Outcome: the third attempt after entries 55 and 59; cmp_offset stays in signoff/pending at
   ss_cold with its best figure.
+- Later look (benches/blocks/cmp_offset.sp at ss_cold with seeds 1, 21 and 26 run alone, the
+  comparator's inner nodes saved; no change made): at the end of the first integration op - on is
+  -2.1 mV on seed 1, -18.4 mV on seed 26 and +42.7 mV on seed 21. Seed 26 ramps through the window
+  (-10.1 mV 2.6 us before its end) on a storage difference qp - qn of +29 uV, against -7 uV on seed
+  1. Seed 21 does not ramp: on sits 43 mV under op from the start of the window, with both copier
+  gates (gcn, gcp) at 0.82 V against 0.78 V on seed 1 and the integrator's tail gate cb at 0.687 V
+  against 0.716 V. So the two misses differ: the storage's residual on one, the integrator's
+  copiers and common-mode loop on the other. Neither is fixed yet.
 
 ## 61. The core's bandwidth bench lost its comparator
 
