@@ -650,8 +650,11 @@ named beside them.
   (-10.1 mV 2.6 us before its end) on a storage difference qp - qn of +29 uV, against -7 uV on seed
   1. Seed 21 does not ramp: on sits 43 mV under op from the start of the window, with both copier
   gates (gcn, gcp) at 0.82 V against 0.78 V on seed 1 and the integrator's tail gate cb at 0.687 V
-  against 0.716 V. So the two misses differ: the storage's residual on one, the integrator's
-  copiers and common-mode loop on the other. Neither is fixed yet.
+  against 0.716 V. Through seed 21's acquisition b1 keeps 44 mV after the coarse offset loop has
+  driven gap - gan to -41 mV (3.1 and -3.6 mV on seed 1), and the copier gates are still settling
+  at its end (gcn falls 10 mV/us at 4 us; seed 1's are flat from 2 us). So the two misses differ:
+  the storage's residual on one; on the other the coarse loop's reach at ss_cold and the copiers'
+  settling within the 640-cycle acquisition. Neither is fixed yet.
 
 ## 61. The core's bandwidth bench lost its comparator
 
