@@ -654,7 +654,10 @@ named beside them.
   driven gap - gan to -41 mV (3.1 and -3.6 mV on seed 1), and the copier gates are still settling
   at its end (gcn falls 10 mV/us at 4 us; seed 1's are flat from 2 us). So the two misses differ:
   the storage's residual on one; on the other the coarse loop's reach at ss_cold and the copiers'
-  settling within the 640-cycle acquisition. Neither is fixed yet.
+  settling within the 640-cycle acquisition. Neither is fixed yet. With the coarse loop's gain near
+  5 (xschem/cmp_sch.py), seed 21's 44 mV is the rest of about 0.26 V at b1 (an estimate, not run);
+  a loop gain several times higher, or the copiers' settling checked at the end of the acquisition,
+  is the next thing to try.
 
 ## 61. The core's bandwidth bench lost its comparator
 
