@@ -38,35 +38,35 @@ Limits are the specification's. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 
 source on every input pin and 200 fF on each output. Trimmed figures are trimmed at 27 C and 1.8 V
 on each corner's process and each of 30 fixed mismatch seeds.
 
-The "extracted core" column is the CI run on a clean clone with an empty HOME at commit 2e57751
-(`.ci/run`, 3192 s on 8 cores), the first with the self-calibration comparator in the macro. There
-the core is its extracted layout and the other blocks, the comparator too, are schematics. That run
-gave SIGNOFF OPEN for diasquare (the comparator's offset at ss_cold, listed in signoff/pending) and
-SIGNOFF FAIL for core, whose bench configuration had not yet included the comparator's netlist
-(fixed at fa4846e; doc/failures.md). The "schematic" column
-is `signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability --schematic` at
-commit ae4a317, the same circuit. The trim bench was not rerun on the schematic in this step, so the
-trimmed rows have no schematic figure here. The "model" column is the model bench at tt (`make
-model` at ae4a317), whose parameters come from block runs on the extracted core. It has a figure
-only where the model computes the row's quantity, and it has no mismatch. The margin is the
-extracted figure's distance from its limit.
+The "extracted core" column is the sign-off run of both configurations at commit 9676c22 (`make
+signoff-runs`; core at 55d5645, the same circuit), where the core is its extracted layout and the
+other blocks, the comparator too, are schematics. It gave SIGNOFF OPEN for diasquare (the
+comparator's offset at ss_cold, listed in signoff/pending) and SIGNOFF PASS for core, with the same
+figures as CI on a clean clone at f9ab576. The "schematic" column is `make schematic-run` at 55d5645
+(`signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability trim
+--schematic`), every block a schematic. Its mismatch rows differ from the extracted ones: the
+schematic core's devices carry 2 to 12 fingers in one instance each, while the extraction gives
+each of the core's 152 transistors its own instance and so its own mismatch draw. The "model"
+column is the model bench at tt (`make model` at 55d5645), whose parameters come from block runs on
+the extracted core. It has a figure only where the model computes the row's quantity, and it has
+no mismatch. The margin is the extracted figure's distance from its limit.
 
 | figure (specification row) | limit | model | schematic | extracted core | margin | where | met |
 |---|---|---|---|---|---|---|---|
-| offset after trim (offset_trimmed) | ≤ 0.75 % FS | no figure | not rerun | 0.43 | 0.32 | worst at tt, 5 corners × 30 seeds | yes |
-| offset, code held over 1.62/1.98 V × −20/100 C (offset_held) | ≤ 2 % FS | no figure | not rerun | 0.69 | 1.31 | 5 corners × 30 seeds | yes |
-| largest trim step (trim_step) | ≤ 0.5 % FS | no figure | not rerun | 0.468 | 0.032 | worst on ss | yes |
-| smallest trim step (trim_monotonic) | ≥ 0 | no figure | not rerun | 0.396 | 0.396 | worst at sf_cold | yes |
-| untrimmed offset over trim range (trim_range) | ≤ 1 | no figure | not rerun | 0.67 | 0.33 | worst on ss | yes |
-| feedthrough after trim, mean + 3σ (feedthrough) | ≤ 4 % FS | 0.00 at tt, no mismatch | not rerun | 3.14 | 0.86 | tt, 30 seeds | yes |
+| offset after trim (offset_trimmed) | ≤ 0.75 % FS | no figure | 0.44 | 0.43 | 0.32 | worst at tt, 5 corners × 30 seeds | yes |
+| offset, code held over 1.62/1.98 V × −20/100 C (offset_held) | ≤ 2 % FS | no figure | 0.82 | 0.69 | 1.31 | 5 corners × 30 seeds | yes |
+| largest trim step (trim_step) | ≤ 0.5 % FS | no figure | 0.468 | 0.468 | 0.032 | worst on ss | yes |
+| smallest trim step (trim_monotonic) | ≥ 0 | no figure | 0.373 | 0.396 | 0.396 | worst at sf_cold | yes |
+| untrimmed offset over trim range (trim_range) | ≤ 1 | no figure | 0.73 | 0.67 | 0.33 | worst on ss | yes |
+| feedthrough after trim, mean + 3σ (feedthrough) | ≤ 4 % FS | 0.00 at tt, no mismatch | 3.27 | 3.14 | 0.86 | tt, 30 seeds | yes |
 | nonlinearity, 9 × 9 grid (nonlinearity) | ≤ 3 % FS | 1.75 at tt | 1.26 to 2.21 | 1.25 to 2.19 | 0.81 | worst at ff_hot | yes |
-| product bandwidth (bandwidth) | ≥ 100 MHz | 119.0 at tt, x driven | 124.2 to 142.8 (at ae4a317, 40 fF of wire) | 116.0 to 132.2 | 16.0 | least at ss_hot | yes |
+| product bandwidth (bandwidth) | ≥ 100 MHz | 120.0 at tt, x driven | 125.3 to 143.7 | 116.0 to 132.2 | 16.0 | least at ss_hot | yes |
 | power (power) | ≤ 1.6 mW | no figure | 1.530 | 1.533 | 0.067 | tt | yes |
 | model against transistors (model_error) | ≤ 1 % FS | 0.28 | not run | 0.28 (model against the extracted core) | 0.72 | tt | yes |
 | input-referred noise at 10 MHz (noise, stretch) | ≤ 40 nV/√Hz | 89.7 at tt | 65.7 to 128.3 | 64.1 to 125.8 | −85.8 | worst at ss_hot | no |
-| untrimmed offset σ (untrimmed_sigma, stretch) | ≤ 2 % FS | no figure | not rerun | 2.82 to 3.43 | −1.43 | worst on ss | no |
+| untrimmed offset σ (untrimmed_sigma, stretch) | ≤ 2 % FS | no figure | 3.38 to 4.12 | 2.82 to 3.43 | −1.43 | worst on ss | no |
 
-The project's own rows hold in the same CI run. With the comparator's input (at most 9.9 fF a
+The project's own rows hold in the same sign-off run. With the comparator's input (at most 9.9 fF a
 side, row cmp_input_cap) and 30 fF of wire on each output the bandwidth is 116.0 MHz at ss_hot
 against the 110 MHz of bandwidth_margin. The trim range covers
 4.31 untrimmed σ at tt, 4.76 at ff_hot and 4.10 at sf_cold (trim_coverage: σ of the signed offset
@@ -74,7 +74,7 @@ over the range 0.235, 0.213 and 0.248 against 0.25). On ss it covers 3.92 σ (0.
 trim_coverage_ss prints and signoff/pending lists: four σ there needs a mean step of 0.443 % FS,
 and the largest step already sits at 1.08 times the mean.
 
-The trim logic's rows are met in the same CI run:
+The trim logic's rows are met in the same sign-off run:
 
 | figure (specification row) | limit | result |
 |---|---|---|
@@ -97,7 +97,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its mo
 extracted figures, margin, worst corner and run, with the main curves, the bandwidth against the
 output load and the source resistance, and the correlator bias (`make datasheet`).
 
-The rows that show the whole circuit working are met in the CI run: the grid error at tt
+The rows that show the whole circuit working are met in the sign-off run: the grid error at tt
 (typical_multiplies) is 1.70 % FS, the macro reaches its operating point from a supply ramp at
 every corner (startup, within 1.1e-5 mV), the trim DAC's bandgap loop has 56.5 to 63.9 degrees of
 phase margin (vref_loop_stable) and the bias block's vbsq loop 91.1 to 94.7 degrees
@@ -105,7 +105,7 @@ phase margin (vref_loop_stable) and the bias block's vbsq loop 91.1 to 94.7 degr
 saturation is 47.9 mV (sf_cold, a replica pair of the DAC, headroom), and the diode loads are
 steered at most 72.7 % at the grid's corners (load_swing).
 
-Other figures of the CI run, extracted core:
+Other figures of the sign-off run, extracted core:
 
 | figure | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|
@@ -149,9 +149,9 @@ the cold corners, 0.181 and 0.200 at ss_hot and ff_hot, against an aim of 0.1
 ([doc/logic.md](doc/logic.md), Decision noise). The closed loop runs in ngspice with trim_ctrl in
 Icarus (bench `selfcal`, `make selfcal`).
 
-The comparator's rows and the closed loop in the CI run at 2e57751 (schematic comparator, extracted
-core; the closed loop on the nominal circuit with an offset of about one untrimmed σ forced at the
-outputs and the decision noise injected):
+The comparator's rows and the closed loop in the sign-off run at 9676c22, the same as in CI at
+2e57751 and f9ab576 (schematic comparator, extracted core; the closed loop on the nominal circuit
+with an offset of about one untrimmed σ forced at the outputs and the decision noise injected):
 
 | figure (row) | limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | met |
 |---|---|---|---|---|---|---|---|
