@@ -72,9 +72,22 @@ def alter_bits(code, vdd):
     return [f"alter vt{5 - i} dc={b * vdd}" for i, b in enumerate(code_to_bits(code))]
 
 
-def run_at(vdd, temp, code, body, name):
-    text = deck(vdd, temp, "\n".join(alter_bits(code, vdd) + [body]))
-    return checked(ngspice.run(text, FOLDER, name), temp, vdd)
+def held_run(code):
+    """One run through the HELD conditions at code: the temperature set by option temp, the supply and
+    the trim pins by alter; its log must show each condition's temperature in turn."""
+    body = []
+    for k, (vdd, temp) in enumerate(HELD):
+        body += [f"option temp={temp}", f"alter vdd dc={vdd}"] + alter_bits(code, vdd) + [
+            "alter vx dc=0", "alter vy dc=0", "op", "let q = v(VDD)", f"echo \"vsupply_{k} = $&q\"",
+            "let q = v(outp) - v(outn)", f"echo \"vout_{k} = $&q\"", f"alter vx dc={VFS}", f"alter vy dc={VFS}",
+            "op", "let q = v(outp) - v(outn)", f"echo \"vfull_{k} = $&q\""]
+    vdd0, temp0 = HELD[0]
+    log = ngspice.run(deck(vdd0, temp0, "\n".join(body)), FOLDER, "held")
+    temps = [float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    wanted = [temp for _, temp in HELD for _ in range(2)]
+    if len(temps) != len(wanted) or any(abs(a - b) > 1e-6 for a, b in zip(temps, wanted)):
+        raise ngspice.SimulationError(f"the held run's analyses ran at {temps} C, not {wanted}")
+    return log
 
 
 FS_BODY = """op
@@ -177,15 +190,16 @@ def main():
     ft = max(abs(got[f"ft_{s}_{k}"] - got["vout"]) for s in ("vx", "vy") for k in range(len(GRID)))
     gm_offset = transconductor_offsets(got, fs)
 
-    # 4. the code held over supply and temperature
+    # 4. the code held over supply and temperature, in one run
+    got_h = ngspice.values(held_run(code), [f"{q}_{k}" for k in range(len(HELD)) for q in ("vsupply", "vout", "vfull")])
     held = []
-    for vdd, temp in HELD:
-        name = f"held_{vdd:.2f}V_{temp:+.0f}C".replace("+", "p").replace("-", "m")
-        got_h = ngspice.values(run_at(vdd, temp, code, FS_BODY.format(vfs=VFS), name), ["vout", "vfull"])
-        fs_h = got_h["vfull"] - got_h["vout"]
+    for k, (vdd, temp) in enumerate(HELD):
+        if abs(got_h[f"vsupply_{k}"] - vdd) > 1e-6:
+            raise ngspice.SimulationError(f"the held run's supply was {got_h[f'vsupply_{k}']} V, not {vdd} V")
+        fs_h = got_h[f"vfull_{k}"] - got_h[f"vout_{k}"]
         if fs_h <= 0:
             raise ngspice.SimulationError(f"full scale {fs_h:.4g} V at {vdd} V, {temp} C is not positive")
-        held.append(100 * abs(got_h["vout"]) / fs_h)
+        held.append(100 * abs(got_h[f"vout_{k}"]) / fs_h)
 
     pct = 100 / fs
     (FOLDER / "trim_result.json").write_text(json.dumps({
