@@ -104,11 +104,7 @@ def at_corner(log):
 
 def checked(log):
     """at_corner, and the supply that the run printed as vsupply is the corner's."""
-    at_corner(log)
-    supply = ngspice.values(log, ["vsupply"])["vsupply"]
-    if abs(supply - VDD) > 1e-6:
-        raise ngspice.SimulationError(f"the run's supply was {supply} V, not {VDD} V")
-    return log
+    return ngspice.at_conditions(at_corner(log), TEMP, VDD)
 
 
 OP = """op

@@ -137,6 +137,17 @@ def project_deck(path, root, drop=()):
     return title, kept
 
 
+def at_conditions(log_text, temp, vdd):
+    """Return the log when it shows the temperature and the supply (printed as vsupply) that the run
+    was meant to run at; raise SimulationError when it does not."""
+    if not re.search(rf"TEMP = {temp:.6f}", log_text):
+        raise SimulationError(f"the run did not report TEMP = {temp}")
+    supply = values(log_text, ["vsupply"])["vsupply"]
+    if abs(supply - vdd) > 1e-6:
+        raise SimulationError(f"the run's supply was {supply} V, not {vdd} V")
+    return log_text
+
+
 def command_bench(main, name):
     """Run a command bench's main and exit non-zero, with the reason, when a simulation fails."""
     try:

@@ -177,6 +177,17 @@ def test_values_raises_on_an_empty_log(text, tmp_path):
         ngspice.read_log(empty, ["vout"])
 
 
+def test_at_conditions_wants_the_run_temperature_and_supply():
+    log = "Doing analysis at TEMP = -20.000000 and TNOM = 27.000000\nvsupply = 1.62\n"
+    assert ngspice.at_conditions(log, -20.0, 1.62) == log
+    with pytest.raises(SimulationError, match="did not report TEMP = 100"):
+        ngspice.at_conditions(log, 100.0, 1.62)
+    with pytest.raises(SimulationError, match="supply was 1.62 V, not 1.98 V"):
+        ngspice.at_conditions(log, -20.0, 1.98)
+    with pytest.raises(SimulationError):
+        ngspice.at_conditions(log.splitlines()[0], -20.0, 1.62)
+
+
 # ---- end to end through ngspice, on a resistor divider of its own ---------------
 
 def test_ngspice_measure_end_to_end(tmp_path):
