@@ -46,8 +46,8 @@ def rest_point(vdd, temp):
     hundred. Each run's figure at code 0 or at the code is checked against a run from scratch."""
     body = ["op", "let vsupply = v(VDD)", "print vsupply", "let vout = v(outp) - v(outn)", "print vout",
             "wrnodev rest_point.ic"]
-    vout = ngspice.values(checked(ngspice.run(deck(vdd, temp, "\n".join(body)), FOLDER, "rest_point"),
-                                  temp, vdd), ["vout"])["vout"]
+    log = ngspice.run(deck(vdd, temp, "\n".join(body)), FOLDER, "rest_point")
+    vout = ngspice.values(ngspice.at_conditions(log, temp, vdd), ["vout"])["vout"]
     lines = [line for line in (FOLDER / "rest_point.ic").read_text().splitlines() if line.startswith(".ic v(")]
     if len(lines) < 100:
         raise ngspice.SimulationError(f"wrnodev wrote {len(lines)} node voltages to rest_point.ic")
@@ -57,24 +57,27 @@ def rest_point(vdd, temp):
     return vout, path
 
 
-def checked(log, temp, vdd):
-    """The run's log must show the temperature and supply that it was meant to run at."""
-    if not re.search(rf"TEMP = {temp:.6f}", log):
-        raise ngspice.SimulationError(f"the run did not report TEMP = {temp}")
-    supply = ngspice.values(log, ["vsupply"])["vsupply"]
-    if abs(supply - vdd) > 1e-6:
-        raise ngspice.SimulationError(f"the run's supply was {supply} V, not {vdd} V")
-    return log
-
-
 def alter_bits(code, vdd):
     """Control lines that set the trim sources vt5..vt0 to code at supply vdd."""
     return [f"alter vt{5 - i} dc={b * vdd}" for i, b in enumerate(code_to_bits(code))]
 
 
-def run_at(vdd, temp, code, body, name):
-    text = deck(vdd, temp, "\n".join(alter_bits(code, vdd) + [body]))
-    return checked(ngspice.run(text, FOLDER, name), temp, vdd)
+def held_run(code):
+    """One run through the HELD conditions at code: the temperature set by option temp, the supply and
+    the trim pins by alter; its log must show each condition's temperature in turn."""
+    body = []
+    for k, (vdd, temp) in enumerate(HELD):
+        body += [f"option temp={temp}", f"alter vdd dc={vdd}"] + alter_bits(code, vdd) + [
+            "alter vx dc=0", "alter vy dc=0", "op", "let q = v(VDD)", f"echo \"vsupply_{k} = $&q\"",
+            "let q = v(outp) - v(outn)", f"echo \"vout_{k} = $&q\"", f"alter vx dc={VFS}", f"alter vy dc={VFS}",
+            "op", "let q = v(outp) - v(outn)", f"echo \"vfull_{k} = $&q\""]
+    vdd0, temp0 = HELD[0]
+    log = ngspice.run(deck(vdd0, temp0, "\n".join(body)), FOLDER, "held")
+    temps = [float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    wanted = [temp for _, temp in HELD for _ in range(2)]
+    if len(temps) != len(wanted) or any(abs(a - b) > 1e-6 for a, b in zip(temps, wanted)):
+        raise ngspice.SimulationError(f"the held run's analyses ran at {temps} C, not {wanted}")
+    return log
 
 
 FS_BODY = """op
@@ -151,7 +154,7 @@ def main():
     # 1. at the trim point: Vout at the 63 codes
     rest, nodeset = rest_point(vdd0, temp0)
     text, names = sweep(vdd0, temp0, nodeset)
-    got = ngspice.values(checked(ngspice.run(text, FOLDER, "sweep"), temp0, vdd0), names)
+    got = ngspice.values(ngspice.at_conditions(ngspice.run(text, FOLDER, "sweep"), temp0, vdd0), names)
     vcode = {c: got[code_name(c)] for c in CODES}
     if abs(vcode[0] - rest) > 2e-6:
         raise ngspice.SimulationError(f"code 0 gave {vcode[0]:.6e} V in the code sweep and {rest:.6e} V "
@@ -163,7 +166,7 @@ def main():
 
     # 3. at the code: FS and feedthrough, in a run of its own that must agree with the table
     text, names = at_code(vdd0, temp0, code, nodeset)
-    got = ngspice.values(checked(ngspice.run(text, FOLDER, "at_code"), temp0, vdd0), names)
+    got = ngspice.values(ngspice.at_conditions(ngspice.run(text, FOLDER, "at_code"), temp0, vdd0), names)
     if abs(got["vout"] - vcode[code]) > 2e-6:
         raise ngspice.SimulationError(f"code {code} gave {vcode[code]:.6e} V in the code sweep and "
                                       f"{got['vout']:.6e} V in the run at the code: the runs did not share "
@@ -177,15 +180,16 @@ def main():
     ft = max(abs(got[f"ft_{s}_{k}"] - got["vout"]) for s in ("vx", "vy") for k in range(len(GRID)))
     gm_offset = transconductor_offsets(got, fs)
 
-    # 4. the code held over supply and temperature
+    # 4. the code held over supply and temperature, in one run
+    got_h = ngspice.values(held_run(code), [f"{q}_{k}" for k in range(len(HELD)) for q in ("vsupply", "vout", "vfull")])
     held = []
-    for vdd, temp in HELD:
-        name = f"held_{vdd:.2f}V_{temp:+.0f}C".replace("+", "p").replace("-", "m")
-        got_h = ngspice.values(run_at(vdd, temp, code, FS_BODY.format(vfs=VFS), name), ["vout", "vfull"])
-        fs_h = got_h["vfull"] - got_h["vout"]
+    for k, (vdd, temp) in enumerate(HELD):
+        if abs(got_h[f"vsupply_{k}"] - vdd) > 1e-6:
+            raise ngspice.SimulationError(f"the held run's supply was {got_h[f'vsupply_{k}']} V, not {vdd} V")
+        fs_h = got_h[f"vfull_{k}"] - got_h[f"vout_{k}"]
         if fs_h <= 0:
             raise ngspice.SimulationError(f"full scale {fs_h:.4g} V at {vdd} V, {temp} C is not positive")
-        held.append(100 * abs(got_h["vout"]) / fs_h)
+        held.append(100 * abs(got_h[f"vout_{k}"]) / fs_h)
 
     pct = 100 / fs
     (FOLDER / "trim_result.json").write_text(json.dumps({
