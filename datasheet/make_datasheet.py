@@ -159,7 +159,7 @@ class Sheet:
         key = (folder.label, bench)
         if key not in self.netlists:
             self.netlists[key] = folder.core_netlist(bench)
-        if self.netlists[key] != wanted:
+        if self.netlists[key] not in (wanted, "none"):
             raise MissingInput(f"{folder.label}: the {bench} bench simulated the core {self.netlists[key]}, not {wanted}")
 
     def extracted(self, row, config, simulates_core=True):
@@ -355,7 +355,7 @@ class Sheet:
         lines = []
         for name, words, digits in COMPARATOR_ROWS:
             row = rows[name]
-            cells = [f"{words} (`{name}`, {row.limit_text()})"]
+            cells = [words, f"`{name}`", row.limit_text()]
             for corner in CORNERS:
                 found = [v for v in self.runs.values["macro"].get(name, []) if v.corner == corner]
                 if corner not in row.corners:
@@ -366,7 +366,7 @@ class Sheet:
                 worst = min(found, key=lambda v: row.margin(v.value))
                 cells.append(number(worst.value, digits) + ("" if row.margin(worst.value) >= 0 else " (missed)"))
             lines.append(cells)
-        return table(["comparator, schematic"] + CORNERS, lines)
+        return table(["comparator, schematic", "row", "limit"] + CORNERS, lines)
 
     def selfcal_population(self):
         """The closed loop over the mismatch samples of make selfcal, against the production trim's
@@ -386,13 +386,13 @@ class Sheet:
                 raise MissingInput(f"{folder.label}: {len(items)} samples at {corner}, not {self.runs.selfcal_samples}")
 
             def spread(key):
-                values = [g[key] for g in items]
+                values = [abs(g[key]) for g in items]
                 return f"{statistics.fmean(values):.3f} / {statistics.stdev(values):.3f} / {max(values):.3f}"
             diffs = [round(g["code_diff"]) for g in items]
             times = [g["cal_time_us"] for g in items]
             lines.append([corner, len(items), spread("offset_before_pct"), spread("offset_pct"), spread("search_offset_pct"),
                           f"{diffs.count(0)} / {diffs.count(1)} / {sum(d > 1 for d in diffs)}",
-                          f"{min(times):.2f} to {max(times):.2f}"])
+                          f"{min(times):.2f}" + (f" to {max(times):.2f}" if max(times) - min(times) >= 0.005 else "")])
         if not lines:
             raise MissingInput(f"{folder.label}: no sample of selfcal")
         return table(["corner", "samples", "untrimmed |Vout| (% FS)", "after self-calibration (% FS)",

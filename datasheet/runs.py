@@ -184,17 +184,23 @@ class RunFolder:
         return found
 
     def core_netlist(self, bench):
-        """'extracted' or 'schematic': how every run of a bench under this folder simulated the core."""
+        """'extracted' or 'schematic': how every run of a bench under this folder simulated the core;
+        'none' for a block bench whose cells (the labels '* NAME' in its cells.spice) hold no core."""
         kinds = set()
         for point in self.points(bench):
             cells = point / "cells.spice"
             if not cells.is_file():
                 raise MissingInput(f"{self.label}: {cells} is missing")
             with open(cells) as stream:
-                head = [stream.readline() for _ in range(3)]
-            kinds.add("extracted" if "* core, extracted by Magic\n" in head else "schematic")
+                labels = {line for line in stream if line.startswith("* core")}
+            if "* core, extracted by Magic\n" in labels:
+                kinds.add("extracted")
+            elif "* core\n" in labels:
+                kinds.add("schematic")
+            else:
+                kinds.add("none")
         if len(kinds) != 1:
-            raise MissingInput(f"{self.label}: the runs of {bench} simulated the core both extracted and schematic")
+            raise MissingInput(f"{self.label}: the runs of {bench} simulated the core in different ways: {sorted(kinds)}")
         return kinds.pop()
 
     def points(self, bench, pattern="*"):

@@ -361,7 +361,9 @@ check is missing), low (a stretch row or cost only).
      - the budget (13 CPU-minutes a calibration) put tt, ss_cold and ff_hot in CI, once each, on the
        nominal circuit with an offset forced at the outputs. ss_cold at 41fd8e0: code 7, the search's 7,
        residual 0.33 % FS, 36.76 us, 845 CPU-s; tt at 73e7217 (two seeds, second cut): codes within
-       one of the search's. ``make selfcal`` has not been run on this comparator (pending)
+       one of the search's. ``make selfcal`` at 9676c22, 30 seeds: residual mean / worst 0.179 / 0.466 %
+       FS at tt and 0.215 / 0.503 at ff_hot (the search's 0.172 / 0.430 and 0.132 / 0.381), codes
+       within one of the search's (4 and 7 seeds one apart); met
    * - R37
      - The self-calibration's residual budget sums past 0.75 % FS with a comparator at 0.25 % FS
      - medium

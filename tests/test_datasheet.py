@@ -90,10 +90,18 @@ def test_core_netlist_is_read_from_every_run(tmp_path):
         cells(folder.path / "spec/ac" / corner)
     assert folder.core_netlist("ac") == "extracted"
     cells(folder.path / "spec/ac/ss_hot", extracted=False)
-    with pytest.raises(MissingInput, match="both extracted and schematic"):
+    with pytest.raises(MissingInput, match=r"in different ways: \['extracted', 'schematic'\]"):
         folder.core_netlist("ac")
     with pytest.raises(MissingInput, match="no run of noise"):
         folder.core_netlist("noise")
+
+
+def test_block_bench_without_the_core(tmp_path):
+    folder = run_folder(tmp_path, [])
+    point = folder.path / "spec/cmp_offset/tt"
+    point.mkdir(parents=True)
+    (point / "cells.spice").write_text("* The cells of bench cmp_offset\n* cmp\n.subckt cmp a b\n.ends\n")
+    assert folder.core_netlist("cmp_offset") == "none"
 
 
 def test_garbled_values_line_is_named(tmp_path):

@@ -155,7 +155,7 @@ with an offset of about one untrimmed σ forced at the outputs and the decision 
 
 | figure (row) | limit | tt | ss_cold | ss_hot | ff_hot | sf_cold | met |
 |---|---|---|---|---|---|---|---|
-| residual input offset, mean + 3σ of 30 seeds (cmp_offset) | ≤ 29 µV | 7.7 | 39.0 | 14.8 | 16.5 | 9.1 | no at ss_cold (signoff/pending) |
+| residual input offset, mean + 3σ of 30 seeds (cmp_offset) | ≤ 29 µV | 7.6 | 39.0 | 14.8 | 16.5 | 9.1 | no at ss_cold (signoff/pending) |
 | wrong decisions on ±22 µV (cmp_decides) | 0 | 0 | 0 | 0 | 0 | 0 | yes |
 | dec valid after the strobe (cmp_speed) | ≤ 4 ns | 0.96 | 1.89 | 1.56 | 0.72 | 1.71 | yes |
 | decision in progress (cmp_progress) | ≤ 29 µV | 6.1 | 8.1 | 9.5 | 9.3 | 7.0 | yes |
@@ -164,8 +164,20 @@ with an offset of about one untrimmed σ forced at the outputs and the decision 
 | residual Vout after self-calibration (selfcal_offset) | ≤ 0.75 % FS | 0.019 | 0.333 | not run | 0.070 | not run | yes |
 | code against the production search's (selfcal_code) | ≤ 1 | 0 | 0 | not run | 0 | not run | yes |
 
-Each closed-loop run is 36.9 µs of transient, about 700 CPU seconds. The residual over 30 seeds
-(`make selfcal`) has not been run on this comparator (signoff/pending, selfcal_population).
+Each closed-loop run is 36.9 µs of transient, about 700 CPU seconds. Over 30 mismatch seeds at tt
+and at ff_hot (`make selfcal` at 9676c22, extracted core), mean / σ / worst of the residual Vout in
+% FS, against the production search's on the same samples in the same bench:
+
+| corner | after self-calibration | after the production search | code equal / one apart |
+|---|---|---|---|
+| tt | 0.179 / 0.134 / 0.466 | 0.172 / 0.129 / 0.430 | 26 / 4 |
+| ff_hot | 0.215 / 0.160 / 0.503 | 0.132 / 0.111 / 0.381 | 23 / 7 |
+
+Every calibration took 36.76 µs and ended within one code of the search and under the 0.75 % FS of
+selfcal_offset. At ff_hot, where the decision noise is 0.200 of a step, one seed in four ends a
+code away and the mean residual is 0.08 % FS above the search's. The datasheet gives the
+comparator's rows at each corner and this table ([doc/datasheet.md](doc/datasheet.md),
+Self-calibration).
 
 ## Signal interface
 

@@ -35,14 +35,14 @@ their corners.
 
 | Row | Limit | Model | Schematic | Extracted | Margin | Worst at | Status | Runs |
 |---|---|---|---|---|---|---|---|---|
-| `offset_trimmed` | ≤ 0.75 % FS | none: the model does not trim | not run on the schematic | 0.430 | 0.320 | tt, sample 2 | met | macro |
-| `offset_held` | ≤ 2 % FS | none: the model does not trim | not run on the schematic | 0.693 | 1.307 | ss_cold, sample 24 | met | macro |
-| `trim_step` | ≤ 0.5 % FS | none: the model prints no trim step | not run on the schematic | 0.468 | 0.032 | ss_cold, sample 14 | met | macro |
-| `trim_monotonic` | ≥ 0 % FS | none: the model prints no trim step | not run on the schematic | 0.396 | 0.396 | sf_cold, sample 7 | met | macro |
-| `trim_range` | ≤ 1 | none: the model has no mismatch | not run on the schematic | 0.671 | 0.329 | ss_cold, sample 24 | met | macro |
-| `feedthrough` | mean + 3σ ≤ 4 % FS | 0.000 (nominal part at tt: max of \|fx\|, \|fy\|, not mean + 3σ) | not run on the schematic | 3.139 | 0.861 | tt, 30 samples | met | macro, model |
+| `offset_trimmed` | ≤ 0.75 % FS | none: the model does not trim | 0.444 | 0.430 | 0.320 | tt, sample 2 | met | macro, schematic |
+| `offset_held` | ≤ 2 % FS | none: the model does not trim | 0.819 | 0.693 | 1.307 | ss_cold, sample 24 | met | macro, schematic |
+| `trim_step` | ≤ 0.5 % FS | none: the model prints no trim step | 0.468 | 0.468 | 0.032 | ss_cold, sample 14 | met | macro, schematic |
+| `trim_monotonic` | ≥ 0 % FS | none: the model prints no trim step | 0.373 | 0.396 | 0.396 | sf_cold, sample 7 | met | macro, schematic |
+| `trim_range` | ≤ 1 | none: the model has no mismatch | 0.733 | 0.671 | 0.329 | ss_cold, sample 24 | met | macro, schematic |
+| `feedthrough` | mean + 3σ ≤ 4 % FS | 0.000 (nominal part at tt: max of \|fx\|, \|fy\|, not mean + 3σ) | 3.269 | 3.139 | 0.861 | tt, 30 samples | met | macro, model, schematic |
 | `nonlinearity` | ≤ 3 % FS | 1.751 (tt only) | 2.214 | 2.188 | 0.812 | ff_hot | met | macro, model, schematic |
-| `bandwidth` | ≥ 100 MHz | 119.0 (tt only, x driven) | 124.2 | 115.0 | 15.04 | ss_hot | met | macro, model, schematic |
+| `bandwidth` | ≥ 100 MHz | 120.0 (tt only, x driven) | 125.3 | 116.0 | 15.96 | ss_hot | met | macro, model, schematic |
 | `power` | ≤ 1.6 mW | none: the model has no supply current | 1.530 | 1.533 | 0.067 | tt | met | macro, schematic |
 | `model_error` | ≤ 1 % FS | 0.275 | not run on the schematic | 0.275 | 0.725 | tt | met | macro, model |
 | `typical_multiplies` | ≤ 3 % FS | 1.751 | 1.721 | 1.698 | 1.302 | tt | met | macro, model, schematic |
@@ -50,8 +50,8 @@ their corners.
 | `vref_loop_stable` | ≥ 45 deg | none: the model has no bias loops | 56.48 | 56.48 | 11.48 | sf_cold | met | macro, schematic |
 | `vbsq_loop_stable` | ≥ 45 deg | none: the model has no bias loops | 91.06 | 91.05 | 46.05 | ff_hot | met | macro, schematic |
 | `noise` (stretch) | ≤ 40 nV/rtHz | 89.74 (tt only) | 128.3 | 125.8 | -85.84 | ss_hot | missed (stretch, gates nothing) | macro, model, schematic |
-| `untrimmed_sigma` (stretch) | σ ≤ 2 % FS | none: the model has no mismatch | not run on the schematic | 3.434 | -1.434 | ss_cold, 30 samples | missed (stretch, gates nothing) | macro |
-| `core_bandwidth` | ≥ 100 MHz | 119.0 (tt only, x driven) | 124.2 | 115.0 | 15.04 | ss_hot | met | core, model, schematic |
+| `untrimmed_sigma` (stretch) | σ ≤ 2 % FS | none: the model has no mismatch | 4.117 | 3.434 | -1.434 | ss_cold, 30 samples | missed (stretch, gates nothing) | macro, schematic |
+| `core_bandwidth` | ≥ 100 MHz | 120.0 (tt only, x driven) | 125.3 | 116.0 | 15.96 | ss_hot | met | core, model, schematic |
 
 Note that the schematic figure of `core_bandwidth` is the schematic run's `bandwidth`, which is the
 same bench on the same netlist. The rows still pending in the sign-off run, with their reasons:
@@ -67,25 +67,33 @@ These rows stand as the macro's sign-off run prints them.
 | `logic_bench` | ≤ 0 | 0.000 | met | macro |
 | `logic_reset` | ≤ 0 | 0.000 | met | macro |
 | `logic_cases` | ≥ 500 | 600.0 | met | macro |
-| `logic_reset_cycles` | ≥ 50 | 131825.0 | met | macro |
+| `logic_reset_cycles` | ≥ 50 | 3641736.0 | met | macro |
 | `flow_clock` | ≤ 8 ns | 8.000 | met | macro |
 | `flow_derate` | ≥ 5 % | 5.000 | met | macro |
 | `flow_violations` | ≤ 0 | 0.000 | met | macro |
-| `flow_setup_slack` | ≥ 0 ns | 2.458 | met | macro |
-| `flow_hold_slack` | ≥ 0 ns | 0.086 | met | macro |
+| `flow_setup_slack` | ≥ 0 ns | 1.333 | met | macro |
+| `flow_hold_slack` | ≥ 0 ns | 0.152 | met | macro |
 
 ### The project's own rows
 
 | Row | What it bounds | Limit | Schematic | Extracted | Margin | Worst at | Status | Runs |
 |---|---|---|---|---|---|---|---|---|
+| `selfcal_offset` | Residual Vout after the closed-loop self-calibration with the decision noise injected, at the corner's own supply and temperature | ≤ 0.75 % FS | not run on the schematic | 0.333 | 0.417 | ss_cold | met | macro |
+| `selfcal_code` | Code of the closed-loop self-calibration against the production trim search's, on the same sample at the same supply and temperature | ≤ 1 | not run on the schematic | 0.000 | 1.000 | tt | met | macro |
 | `headroom` | Least Vds - Vdsat over every MOS of the macro, at rest and at the grid's four corners | ≥ 0 mV | 47.90 | 47.90 | 47.90 | sf_cold | met | macro, schematic |
-| `bandwidth_margin` | Product bandwidth 10 % above the specification's 100 MHz with 40 fF of wire on each output, for the self-calibration comparator's input and the top level's wiring still to come | ≥ 110 MHz | 124.2 | 115.0 | 5.037 | ss_hot | met | macro, schematic |
-| `trim_coverage` | Untrimmed offset over the trim range on its correcting side, signed: its sigma over the samples is at most 0.25, a range of four untrimmed sigma | σ ≤ 0.25 | not run on the schematic | 0.248 | 2.39e-03 | sf_cold, 30 samples | met | macro |
-| `trim_coverage_ss` (stretch) | Trim coverage as trim_coverage, on ss: four sigma there needs a mean step of 0.449 % FS, which the largest step's limit barely allows | σ ≤ 0.25 | not run on the schematic | 0.258 | -8.44e-03 | ss_cold, 30 samples | missed (stretch, gates nothing) | macro |
+| `bandwidth_margin` | Product bandwidth 10 % above the specification's 100 MHz with 40 fF of wire on each output, for the self-calibration comparator's input and the top level's wiring still to come | ≥ 110 MHz | 125.3 | 116.0 | 5.962 | ss_hot | met | macro, schematic |
+| `trim_coverage` | Untrimmed offset over the trim range on its correcting side, signed: its sigma over the samples is at most 0.25, a range of four untrimmed sigma | σ ≤ 0.25 | 0.287 | 0.248 | 2.39e-03 | sf_cold, 30 samples | met | macro, schematic |
+| `trim_coverage_ss` (stretch) | Trim coverage as trim_coverage, on ss: four sigma there needs a mean step of 0.449 % FS, which the largest step's limit barely allows | σ ≤ 0.25 | 0.300 | 0.258 | -8.44e-03 | ss_cold, 30 samples | missed (stretch, gates nothing) | macro, schematic |
 | `load_swing` | Second review, case 1: at the grid's corners the diode loads stay short of cut-off: \|Ia - Ib\| / (Ia + Ib) of each transconductor | ≤ 80 % | 72.80 | 72.70 | 7.300 | sf_cold | met | macro, schematic |
 | `model_offset` | Systematic offset c of the model at code 0, from the block runs: the macro's rest output without mismatch | ≥ -1 mV and ≤ 1 mV | not run on the schematic | 0.000 | 1.000 | tt | met | macro |
-| `model_response` | Worst \|model H - macro ac\| for x driven, y at DC full scale, from 10 kHz to the macro's -3 dB bandwidth | ≤ 0.5 dB | not run on the schematic | 0.342 | 0.158 | tt | met | macro |
-| `model_noise` | Model's input-referred density at 10 MHz against the macro's .noise, y at +150 mV | ≥ -5 % and ≤ 5 % | not run on the schematic | 2.00e-03 | 4.998 | tt | met | macro |
+| `model_response` | Worst \|model H - macro ac\| for x driven, y at DC full scale, from 10 kHz to the macro's -3 dB bandwidth | ≤ 0.5 dB | not run on the schematic | 0.343 | 0.157 | tt | met | macro |
+| `model_noise` | Model's input-referred density at 10 MHz against the macro's .noise, y at +150 mV | ≥ -5 % and ≤ 5 % | not run on the schematic | -4.00e-03 | 4.996 | tt | met | macro |
+| `cmp_offset` | Self-calibration comparator: residual input offset after its auto-zero, release injection and the latch included, with trim_ctrl's timing (NAZ, NS, NI); 0.13 % FS of ff_hot's full scale, the smallest, applied at every corner | mean + 3σ ≤ 29 uV | not run on the schematic | 39.03 | -10.03 | ss_cold, 30 samples | missed | macro |
+| `cmp_decides` | Self-calibration comparator: wrong decisions on +/-22 uV (a quarter LSB of ff_hot, the smallest) after the acquisition and one settle window | ≤ 0 | not run on the schematic | 0.000 | 0.000 | tt | met | macro |
+| `cmp_speed` | Self-calibration comparator: dec valid after the strobe's edge for a quarter-LSB input | ≤ 4 ns | not run on the schematic | 1.890 | 2.110 | ss_cold | met | macro |
+| `cmp_progress` | Self-calibration comparator: the latch's own disturbance of the integrator between the strobe and dec valid, referred to the input | ≤ 29 uV | not run on the schematic | 9.487 | 19.51 | ss_hot | met | macro |
+| `cmp_idle` | Self-calibration comparator off (en, az and strobe low): supply current, from a transient | ≤ 100 nA | not run on the schematic | 3.858 | 96.14 | ff_hot | met | macro |
+| `cmp_input_cap` | Self-calibration comparator: input capacitance a side at 100 MHz, the largest of deciding, auto-zero and off | ≤ 10 fF | not run on the schematic | 9.875 | 0.125 | ss_hot | met | macro |
 
 ## DC transfer
 
@@ -105,8 +113,8 @@ quartic term and lowers the product towards the corners of the grid.
 | gain k of the k·x·y + c fit (1/V) | 1.549 | 2.158 | 1.168 | 1.008 | 2.114 |
 | output offset at rest, code 0, no mismatch (mV) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | a/b node −3 dB from the source (MHz) | 136.6 | 146.4 | 129.5 | 126.2 | 151.2 |
-| step above the tap's pole (dB) | 1.60 | 2.71 | 1.68 | 0.78 | 2.48 |
-| bandwidth 3 dB below the 10 kHz gain (MHz) | 158.1 | 167.5 | 142.5 | 145.5 | 171.7 |
+| step above the tap's pole (dB) | 1.61 | 2.72 | 1.69 | 0.78 | 2.48 |
+| bandwidth 3 dB below the 10 kHz gain (MHz) | 159.4 | 169.0 | 143.7 | 146.5 | 173.3 |
 | output common mode at rest (mV) | 1607 | 1372 | 1448 | 1862 | 1393 |
 | output common mode at (+150, +150) mV (mV) | 1607 | 1360 | 1447 | 1862 | 1384 |
 | VDD less the output common mode at rest (mV) | 193 | 248 | 172 | 118 | 227 |
@@ -140,12 +148,12 @@ and source resistances. The specification's limit is 100 MHz, and "below" marks 
 
 | cload \ rsrc | 250 Ω | 500 Ω | 750 Ω | 1000 Ω |
 |---|---|---|---|---|
-| 200 fF | 121.8 | 115.0 | 106.9 | 98.7 (below) |
-| 250 fF | 115.9 | 110.0 | 102.6 | 95.2 (below) |
-| 300 fF | 110.4 | 105.1 | 98.6 (below) | 91.8 (below) |
+| 200 fF | 122.8 | 116.0 | 107.6 | 99.3 (below) |
+| 250 fF | 116.9 | 110.8 | 103.4 | 95.8 (below) |
+| 300 fF | 111.3 | 106.0 | 99.3 (below) | 92.4 (below) |
 
-At the locked interface it is 115.0 MHz. With 300 fF on each output it falls to 105.1 MHz,
-and with 1 kΩ a pin to 98.7 MHz, while a 250 Ω source gives 121.8 MHz. No size was
+At the locked interface it is 116.0 MHz. With 300 fF on each output it falls to 106.0 MHz,
+and with 1 kΩ a pin to 99.3 MHz, while a 250 Ω source gives 122.8 MHz. No size was
 changed for this table. More margin would come from the a/b node, whose area also sets the
 feedthrough.
 
@@ -186,10 +194,52 @@ passives, and every sample is trimmed at 27 C and 1.8 V, so their trim figures a
 | corner | netlist | samples | untrimmed σ (% FS) | mean (% FS) | range (% FS) | range / σ | outside the range (%, normal estimate) |
 |---|---|---|---|---|---|---|---|
 | tt | extracted | 30 | 3.118 | -0.04 | 13.45 | 4.31 | 0.002 |
+| tt | schematic | 30 | 3.738 | +0.34 | 13.52 | 3.62 | 0.032 |
 | ss_cold | extracted | 30 | 3.434 | -0.05 | 13.47 | 3.92 | 0.009 |
+| ss_cold | schematic | 30 | 4.117 | +0.38 | 13.53 | 3.29 | 0.107 |
 | ss_hot | extracted | 30 | 3.434 | -0.05 | 13.47 | 3.92 | 0.009 |
+| ss_hot | schematic | 30 | 4.117 | +0.38 | 13.53 | 3.29 | 0.107 |
 | ff_hot | extracted | 30 | 2.817 | -0.04 | 13.42 | 4.76 | 0.000 |
+| ff_hot | schematic | 30 | 3.377 | +0.31 | 13.50 | 4.00 | 0.007 |
 | sf_cold | extracted | 30 | 3.244 | -0.04 | 13.29 | 4.10 | 0.004 |
+| sf_cold | schematic | 30 | 3.885 | +0.35 | 13.34 | 3.43 | 0.063 |
+
+## Self-calibration
+
+The macro's second mode sets the trim on chip at start-up. With cal_en high, trim_ctrl raises
+park, which asks the PHY to hold x and y at common mode, and runs the production trim's search (the
+sign read, then five bits) against the macro's own comparator, which reads the sign of Vout. Before
+each of its six decisions the comparator auto-zeroes (640 clock cycles before the first, 19 before
+each of the others, while the DAC settles) and then integrates Vout for 640 cycles, because the
+macro's own output noise at rest is comparable to a trim step: 4593 cycles of 125 MHz in all. In
+operation cal_en, cmp_az and cmp_strobe are low: the comparator is off, and every row above is
+judged in that state.
+
+| comparator, schematic | row | limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|---|
+| residual input offset after auto-zero, mean + 3σ of 30 samples (µV) | `cmp_offset` | mean + 3σ ≤ 29 uV | 7.6 | 39.0 (missed) | 14.8 | 16.5 | 9.1 |
+| input-referred error of the decision in progress, quarter-step input (µV) | `cmp_progress` | ≤ 29 uV | 6.1 | 8.1 | 9.5 | 9.3 | 7.0 |
+| dec valid after the strobe, quarter-step input (ns) | `cmp_speed` | ≤ 4 ns | 0.96 | 1.89 | 1.56 | 0.72 | 1.71 |
+| wrong decisions on ± a quarter step | `cmp_decides` | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
+| supply current with en low (nA) | `cmp_idle` | ≤ 100 nA | 0.18 | 0.14 | 0.76 | 3.86 | 0.14 |
+| input capacitance a side, on or off (fF) | `cmp_input_cap` | ≤ 10 fF | 9.60 | 9.66 | 9.88 | 9.57 | 9.74 |
+
+The closed loop is one transient: the macro and the comparator in transistors in ngspice, trim_ctrl
+compiled by Icarus and run inside it (d_cosim) through the kit's standard cells, a 125 MHz clock, and
+seeded noise on Vout sized from the decision-noise estimate. The same bench then runs the production
+search on the same sample. The table gives mean / σ / worst over 30 mismatch samples a
+corner from `make selfcal`; the rows `selfcal_offset` and `selfcal_code` above are the sign-off run's
+nominal circuit with an offset of about one untrimmed σ forced at the outputs.
+
+| corner | samples | untrimmed \|Vout\| (% FS) | after self-calibration (% FS) | after the production search (% FS) | code equal / one apart / further | calibration time (µs) |
+|---|---|---|---|---|---|---|
+| tt | 30 | 2.237 / 2.133 / 8.092 | 0.179 / 0.134 / 0.466 | 0.172 / 0.129 / 0.430 | 26 / 4 / 0 | 36.76 |
+| ff_hot | 30 | 2.153 / 2.058 / 7.823 | 0.215 / 0.160 / 0.503 | 0.132 / 0.111 / 0.381 | 23 / 7 / 0 | 36.76 |
+
+![one self-calibration at tt](plots/selfcal.png)
+
+The plot is the tt sample of the run whose code moved furthest: Vout, the trim code, az, strobe and
+dec through one calibration.
 
 ## Model
 
@@ -209,12 +259,12 @@ up part of k3.
 | grid residual against k·x·y + c (% FS) | 1.751 | 1.698 |
 | input pole (MHz) | 325.4 | not measured |
 | a/b pole (MHz) | 165.7 | 136.6 with the input pole |
-| output pole (MHz) | 210.6 | not measured |
-| step of the common-mode tap (dB) | 2.385 | 1.604 |
-| bandwidth, x driven (MHz) | 119.0 | 128.3, the lower input |
+| output pole (MHz) | 216.3 | not measured |
+| step of the common-mode tap (dB) | 2.385 | 1.608 |
+| bandwidth, x driven (MHz) | 120.0 | 129.3, the lower input |
 | noise at 10 MHz (nV/√Hz) | 89.74 | 89.74 |
-| H against the ac response, worst (dB) | 0.342 |  |
-| density against .noise at 10 MHz (%) | 2.00e-03 |  |
+| H against the ac response, worst (dB) | 0.343 |  |
+| density against .noise at 10 MHz (%) | -4.00e-03 |  |
 | model against transistors on the grid (% FS) | 0.275 |  |
 
 ![model against transistors](plots/model_vs_transistors.png)
@@ -246,9 +296,10 @@ Every run folder holds the commit it ran at in commit.txt, because signoff recor
 
 | Run | Folder | Commit | Command | Netlists |
 |---|---|---|---|---|
-| macro | `build/signoff/diasquare` | 8c9e90a | `signoff run signoff/diasquare.toml` | core extracted, other blocks schematic; verdict PASS |
-| core | `build/signoff/core` | 8c9e90a | `signoff run signoff/core.toml` | core extracted; verdict PASS |
-| schematic | `build/signoff/diasquare.schematic` | ae4a317 | `signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability --schematic` | every block schematic |
-| model | `build/signoff/diasquare.sim.model` | ae4a317 | `make model` (the model bench at every corner, figures at tt) | model, its parameters from block runs on the extracted core |
-| curves | `build/signoff/diasquare.curves` | ae4a317 | `signoff sim signoff/diasquare.toml ac_curves noise_curves` | core extracted |
-| sweep | `build/signoff/diasquare.sweep` | ae4a317 | `signoff sim signoff/diasquare.toml ac ac_curves --corner ss_hot --at cload=… --at rsrc=…` | core extracted |
+| macro | `build/signoff/diasquare` | 9676c22 | `signoff run signoff/diasquare.toml` | core extracted, other blocks schematic; verdict OPEN |
+| core | `build/signoff/core` | 55d5645 | `signoff run signoff/core.toml` | core extracted; verdict PASS |
+| schematic | `build/signoff/diasquare.schematic` | 55d5645 | `signoff sim signoff/diasquare.toml dc ac noise power headroom startup stability trim --schematic` | every block schematic |
+| model | `build/signoff/diasquare.sim.model` | 55d5645 | `make model` (the model bench at every corner, figures at tt) | model, its parameters from block runs on the extracted core |
+| curves | `build/signoff/diasquare.curves` | 0e881e7 | `signoff sim signoff/diasquare.toml ac_curves noise_curves` | core extracted |
+| sweep | `build/signoff/diasquare.sweep` | 0e881e7 | `signoff sim signoff/diasquare.toml ac ac_curves --corner ss_hot --at cload=… --at rsrc=…` | core extracted |
+| selfcal | `build/signoff/diasquare.selfcal` | 9676c22 | `make selfcal` (`signoff sim signoff/diasquare.toml selfcal --samples 30`) | core extracted, other blocks schematic |

@@ -189,7 +189,9 @@ add 40 CPU-minutes, about 26 minutes in all, so CI runs those three, once each. 
 two mismatch samples or none, so CI runs the nominal circuit with a fixed offset of about one
 untrimmed sigma forced at the outputs (1.05 mV at tt, -1.60 mV at ss_cold, 0.70 mV at ff_hot), which
 the production search in the same bench sees too. `make selfcal` runs 30 mismatch seeds at tt and
-ff_hot outside CI, about 13 CPU-hours.
+ff_hot outside CI, about 13 CPU-hours. At 9676c22 it took 2 h 52 min, five runs at a time on 8
+cores shared with the sign-off runs: 577 to 969 CPU-seconds of transient a calibration, 680 on
+average at tt and 755 at ff_hot.
 
 ## Testbench
 
