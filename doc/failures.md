@@ -667,3 +667,26 @@ named beside them.
   schematic netlists of the blocks it keeps schematic one by one; cmp was missing from that list.
   The block and macro benches include through diasquare.toml's library, so they ran.
 - Fix: build/netlist/cmp.spice added to core's include list (fa4846e).
+
+## 62. CI over 30 minutes
+
+- Seen: `.ci/run` took 3192 s at 2e57751 and 2721 s at f9ab576, against the 30 minutes that the
+  self-calibration's issue sets. signoff submits a spec check's runs to one pool in the order of the
+  rows, so the trim bench's 150 sample runs go first (24 minutes alone), and the three closed-loop
+  runs of about 12 minutes each start only after them.
+- Cause: the trim bench's cost a sample, 67 and 97 s on two tt seeds: eleven ngspice runs, each
+  loading the models, and about 90 operating points, each from scratch through gmin stepping (and
+  source stepping on seeds where gmin stepping fails).
+- Attempts: (1) the self-calibration's bench and rows listed first (f9ab576): its runs then
+  overlapped the comparator's, not the trim's; 3192 to 2721 s. (2) The production search reads its
+  measurements from a table of the 63 codes made in one run, and the runs at the trim point start
+  from a nodeset that a run from scratch writes (wrnodev), each checked against it within 2 uV
+  (9676c22): 45 and 44 s on the same seeds, the rows' figures the same to the fourth digit. A dc
+  sweep of the code through B-sources was tried and dropped: under the kit's HSPICE compatibility
+  (ngbehavior=hsa) every point of a dc sweep is a full operating point, and its points fell back to
+  source stepping. (3) The code held over supply and temperature in one run (option temp, alter)
+  in place of four (46c6a4c), the same figures.
+- Outcome: CI on a clean clone at 675d9ba took 1969 s (spec check 1654 s,
+  faults 279 s), still over 30 minutes: the trim bench's runs take 15 minutes at 48 s a sample with
+  eight runs at once, and the closed loop's 13 minutes follow them. ci_time stays in
+  signoff/pending.
